@@ -1,0 +1,47 @@
+CONFIG := signoff/nonslew.toml
+PYTHON ?= python3
+CORNER ?= typical
+SIM := build/signoff/nonslew.sim
+
+.PHONY: all rtl logic pytest signoff test sim clean
+
+# MAIN JOB
+all: build/plots/function_$(CORNER).png
+
+build/plots/function_$(CORNER).png: rtl
+	signoff sim $(CONFIG) function --corner $(CORNER) --samples 0
+	$(PYTHON) -m nonslew.plot $(SIM).function/spec/function/$(CORNER)/function.txt $@ \
+		--title "function bench, schematic, $(CORNER)"
+
+# CONTROLLER
+rtl: build/rtl/nonslew_ctrl.vvp
+
+build/rtl/nonslew_ctrl.vvp: rtl/nonslew_ctrl.sv rtl/nonslew_ctrl_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+# CONTROLLER BENCH
+# self-checking, and counts unknown outputs from the reset on
+logic: build/tb/nonslew_ctrl_tb
+	vvp -n $<
+
+build/tb/nonslew_ctrl_tb: rtl/nonslew_ctrl.sv tb/nonslew_ctrl_tb.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $^
+
+# ONE BENCH WHILE DESIGNING
+# make sim BENCH=settle CORNER=slow
+sim: rtl
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+# WHAT CI RUNS
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+test: pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,44 @@
+nonslew power: three cycles of full-scale channel steps, test bus off
+
+.include blocks/nonslew_core.sp
+.include blocks/nonslew_ip.sp
+.include blocks/nonslew.sp
+.include benches/lib/interface.sp
+
+* SUPPLIES
+* IREF is drawn from VDD, so the reference is counted
+Vsupply VDDS 0 {vdd}
+Rsupply VDDS VDD 1
+Vdrive VDRV 0 {vdd}
+Xref VDD IREF bench_iref
+
+* PINS
+Vtrack TRACK_N 0 pulse({vdd} 0 1u 1n 1n 8u 20u)
+Vclock CLK_N 0 {vdd}
+Vreset RST_N_N 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
+Vmode0 TM0_N 0 {vdd}
+Vmode1 TM1_N 0 {vdd}
+Vpower PD_N 0 {vdd}
+Xpins VDRV 0 TRACK_N CLK_N RST_N_N TM0_N TM1_N PD_N TRACK CLK RST_N TM0 TM1 PD bench_pins
+
+* CHANNELS
+Vchannel SOURCE 0 pulse(0.1 0.5 9.1u 10n 10n 20u 40u)
+Xsource SOURCE VIN 0 bench_source
+
+* ADC
+Vacquire ACQ_S 0 pulse(0 {vdd} 9.1u 1n 1n 5.9u 20u)
+Xadc VOUT ACQ_S VDRV 0 bench_adc
+
+* DEVICE
+Xdut VDD 0 VIN VOUT ATB IREF TRACK CLK RST_N TM0 TM1 PD nonslew
+Xmeter ATB 0 bench_meter
+
+.control
+save v(vdds) i(vsupply)
+tran 100n 81u
+let supply_power = -v(vdds) * i(vsupply)
+meas tran average_power avg supply_power from=21u to=81u
+let power_uw = average_power * 1e6
+print power_uw
+.endc
+.end

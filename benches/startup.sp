@@ -1,0 +1,48 @@
+nonslew startup: supply ramp in power-down, then release and normal cycles
+
+.include blocks/nonslew_core.sp
+.include blocks/nonslew_ip.sp
+.include blocks/nonslew.sp
+.include benches/lib/interface.sp
+
+* SUPPLIES
+* drivers ramp with VDD, so no pin is ever above the supply
+Vsupply VDDS 0 pwl(0 0 10u {vdd})
+Rsupply VDDS VDD 1
+Vdrive VDRV 0 pwl(0 0 10u {vdd})
+Xref VDD IREF bench_iref
+
+* PINS
+* PD released at 20 us, reset released at 15 us
+Vtrack TRACK_N 0 pulse({vdd} 0 1u 1n 1n 8u 20u)
+Vclock CLK_N 0 {vdd}
+Vreset RST_N_N 0 pwl(0 {vdd} 15u {vdd} 15.001u 0)
+Vmode0 TM0_N 0 {vdd}
+Vmode1 TM1_N 0 {vdd}
+Vpower PD_N 0 pwl(0 0 20u 0 20.001u {vdd})
+Xpins VDRV 0 TRACK_N CLK_N RST_N_N TM0_N TM1_N PD_N TRACK CLK RST_N TM0 TM1 PD bench_pins
+
+* INPUT
+Vchannel SOURCE 0 0.3
+Xsource SOURCE VIN 0 bench_source
+
+* ADC
+Vacquire ACQ_S 0 pulse(0 {vdd} 9.1u 1n 1n 5.9u 20u)
+Xadc VOUT ACQ_S VDRV 0 bench_adc
+
+* DEVICE
+Xdut VDD 0 VIN VOUT ATB IREF TRACK CLK RST_N TM0 TM1 PD nonslew
+Xmeter ATB 0 bench_meter
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(vdds) i(vsupply)
+tran 100n 136u
+let supply_power = -v(vdds) * i(vsupply)
+meas tran down_power avg supply_power from=12u to=19u
+let powerdown_nw = down_power * 1e9
+print powerdown_nw
+wrdata startup.txt v(vout)
+.endc
+.end

@@ -1,0 +1,92 @@
+.subckt nonslew_bias VDD VSS IREF PD IBT IB2 IBW IBPK
+
+* INPUT STACK
+* The reference drives 11 units against 5 per output. Its 100 MOhm shunt adds 5 to 11 nA
+* at the pin's 0.2 to 0.56 V, and a ratio of 2.2 centres the copies on 50 nA.
+* In power-down the stack stays on and the pin keeps its working voltage, so the
+* reference current still flows to VSS here and the mirror wakes in about 3 us.
+* 0.4 x 10 um units run at about 10 nA with the diode above 4 kT/q at ff 70 C and
+* 20 um2 per output, a compromise between matching and the charge the pin must refill.
+* 0.3 x 0.5 um cascodes hold each copy within 1% from 0.5 to 0.9 V.
+XMIC1 IREF IREF DIODE VSS sg13_lv_nmos w=0.3u l=0.5u
+XMIC2 IREF IREF DIODE VSS sg13_lv_nmos w=0.3u l=0.5u
+XMIC3 IREF IREF DIODE VSS sg13_lv_nmos w=0.3u l=0.5u
+XMIC4 IREF IREF DIODE VSS sg13_lv_nmos w=0.3u l=0.5u
+XMIC5 IREF IREF DIODE VSS sg13_lv_nmos w=0.3u l=0.5u
+XMIC6 IREF IREF DIODE VSS sg13_lv_nmos w=0.3u l=0.5u
+XMIC7 IREF IREF DIODE VSS sg13_lv_nmos w=0.3u l=0.5u
+XMIC8 IREF IREF DIODE VSS sg13_lv_nmos w=0.3u l=0.5u
+XMIC9 IREF IREF DIODE VSS sg13_lv_nmos w=0.3u l=0.5u
+XMIC10 IREF IREF DIODE VSS sg13_lv_nmos w=0.3u l=0.5u
+XMIC11 IREF IREF DIODE VSS sg13_lv_nmos w=0.3u l=0.5u
+XMIB1 DIODE DIODE VSS VSS sg13_lv_nmos w=0.4u l=10u
+XMIB2 DIODE DIODE VSS VSS sg13_lv_nmos w=0.4u l=10u
+XMIB3 DIODE DIODE VSS VSS sg13_lv_nmos w=0.4u l=10u
+XMIB4 DIODE DIODE VSS VSS sg13_lv_nmos w=0.4u l=10u
+XMIB5 DIODE DIODE VSS VSS sg13_lv_nmos w=0.4u l=10u
+XMIB6 DIODE DIODE VSS VSS sg13_lv_nmos w=0.4u l=10u
+XMIB7 DIODE DIODE VSS VSS sg13_lv_nmos w=0.4u l=10u
+XMIB8 DIODE DIODE VSS VSS sg13_lv_nmos w=0.4u l=10u
+XMIB9 DIODE DIODE VSS VSS sg13_lv_nmos w=0.4u l=10u
+XMIB10 DIODE DIODE VSS VSS sg13_lv_nmos w=0.4u l=10u
+XMIB11 DIODE DIODE VSS VSS sg13_lv_nmos w=0.4u l=10u
+
+* POWER-DOWN SWITCHES
+* Minimum 0.13 um devices leak least at ff 70 C, and the lines carry no DC current.
+XMINVN RUN PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMINVP RUN PD VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMPASSB DIODE RUN GATE VSS sg13_lv_nmos w=0.3u l=0.13u
+XMPASSCN IREF RUN CASCODE VSS sg13_lv_nmos w=0.3u l=0.13u
+XMPASSCP IREF PD CASCODE VDD sg13_lv_pmos w=0.3u l=0.13u
+XMOFFB GATE PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMOFFC CASCODE PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* TAIL OUTPUT
+XMTB1 IBT_MID GATE VSS VSS sg13_lv_nmos w=0.4u l=10u
+XMTB2 IBT_MID GATE VSS VSS sg13_lv_nmos w=0.4u l=10u
+XMTB3 IBT_MID GATE VSS VSS sg13_lv_nmos w=0.4u l=10u
+XMTB4 IBT_MID GATE VSS VSS sg13_lv_nmos w=0.4u l=10u
+XMTB5 IBT_MID GATE VSS VSS sg13_lv_nmos w=0.4u l=10u
+XMTC1 IBT CASCODE IBT_MID VSS sg13_lv_nmos w=0.3u l=0.5u
+XMTC2 IBT CASCODE IBT_MID VSS sg13_lv_nmos w=0.3u l=0.5u
+XMTC3 IBT CASCODE IBT_MID VSS sg13_lv_nmos w=0.3u l=0.5u
+XMTC4 IBT CASCODE IBT_MID VSS sg13_lv_nmos w=0.3u l=0.5u
+XMTC5 IBT CASCODE IBT_MID VSS sg13_lv_nmos w=0.3u l=0.5u
+
+* SECOND STAGE OUTPUT
+XMSB1 IB2_MID GATE VSS VSS sg13_lv_nmos w=0.4u l=10u
+XMSB2 IB2_MID GATE VSS VSS sg13_lv_nmos w=0.4u l=10u
+XMSB3 IB2_MID GATE VSS VSS sg13_lv_nmos w=0.4u l=10u
+XMSB4 IB2_MID GATE VSS VSS sg13_lv_nmos w=0.4u l=10u
+XMSB5 IB2_MID GATE VSS VSS sg13_lv_nmos w=0.4u l=10u
+XMSC1 IB2 CASCODE IB2_MID VSS sg13_lv_nmos w=0.3u l=0.5u
+XMSC2 IB2 CASCODE IB2_MID VSS sg13_lv_nmos w=0.3u l=0.5u
+XMSC3 IB2 CASCODE IB2_MID VSS sg13_lv_nmos w=0.3u l=0.5u
+XMSC4 IB2 CASCODE IB2_MID VSS sg13_lv_nmos w=0.3u l=0.5u
+XMSC5 IB2 CASCODE IB2_MID VSS sg13_lv_nmos w=0.3u l=0.5u
+
+* WTA OUTPUT
+XMWB1 IBW_MID GATE VSS VSS sg13_lv_nmos w=0.4u l=10u
+XMWB2 IBW_MID GATE VSS VSS sg13_lv_nmos w=0.4u l=10u
+XMWB3 IBW_MID GATE VSS VSS sg13_lv_nmos w=0.4u l=10u
+XMWB4 IBW_MID GATE VSS VSS sg13_lv_nmos w=0.4u l=10u
+XMWB5 IBW_MID GATE VSS VSS sg13_lv_nmos w=0.4u l=10u
+XMWC1 IBW CASCODE IBW_MID VSS sg13_lv_nmos w=0.3u l=0.5u
+XMWC2 IBW CASCODE IBW_MID VSS sg13_lv_nmos w=0.3u l=0.5u
+XMWC3 IBW CASCODE IBW_MID VSS sg13_lv_nmos w=0.3u l=0.5u
+XMWC4 IBW CASCODE IBW_MID VSS sg13_lv_nmos w=0.3u l=0.5u
+XMWC5 IBW CASCODE IBW_MID VSS sg13_lv_nmos w=0.3u l=0.5u
+
+* WTA PEAK OUTPUT
+XMKB1 IBPK_MID GATE VSS VSS sg13_lv_nmos w=0.4u l=10u
+XMKB2 IBPK_MID GATE VSS VSS sg13_lv_nmos w=0.4u l=10u
+XMKB3 IBPK_MID GATE VSS VSS sg13_lv_nmos w=0.4u l=10u
+XMKB4 IBPK_MID GATE VSS VSS sg13_lv_nmos w=0.4u l=10u
+XMKB5 IBPK_MID GATE VSS VSS sg13_lv_nmos w=0.4u l=10u
+XMKC1 IBPK CASCODE IBPK_MID VSS sg13_lv_nmos w=0.3u l=0.5u
+XMKC2 IBPK CASCODE IBPK_MID VSS sg13_lv_nmos w=0.3u l=0.5u
+XMKC3 IBPK CASCODE IBPK_MID VSS sg13_lv_nmos w=0.3u l=0.5u
+XMKC4 IBPK CASCODE IBPK_MID VSS sg13_lv_nmos w=0.3u l=0.5u
+XMKC5 IBPK CASCODE IBPK_MID VSS sg13_lv_nmos w=0.3u l=0.5u
+
+.ends nonslew_bias

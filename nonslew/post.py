@@ -1,0 +1,203 @@
+"""Figures of the transient and AC benches, printed as name = number.
+
+Run after a deck, in the project root, with SIGNOFF_DIR naming the run folder:
+python3 -m nonslew.post BENCH
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from nonslew import measure
+
+US = 1e-6
+BAND = 0.4e-3
+
+# BENCH TIMING
+# The decks place hold edges at 9 us plus whole 20 us cycles. The multiplexer
+# and the ADC window move 100 ns after an edge, and the window closes at 6 us.
+FIRST_EDGE = 9 * US
+CYCLE = 20 * US
+WINDOW_CLOSE = 6 * US
+FUNCTION_CHANNELS = [0.1, 0.5, 0.3, 0.45, 0.15, 0.5, 0.1, 0.3]
+SFDR_SAMPLES = 128
+PSRR_SAMPLES = 50
+PSRR_AMPLITUDE = 20e-3
+PSRR_FREQUENCY = 1e3
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise measure.MeasureError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def table(name):
+    return measure.read_table(run_folder() / name)
+
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def edges(first_cycle, count):
+    return FIRST_EDGE + CYCLE * (first_cycle + np.arange(count))
+
+
+# TRANSIENT ACCURACY
+
+def settle():
+    wave = table("settle.txt")
+    time = measure.column(wave, "time")
+    out = measure.column(wave, "v(vout)")
+    hold = measure.column(wave, "v(xdut.xip.xcore.hold)")
+    events = [(29 * US, 69 * US, 0.1, 0.5), (77 * US, 117 * US, 0.5, 0.1)]
+    settling, error_6us, peaks = [], [], []
+    for edge, end, initial, final in events:
+        # reference is the hold node plus the offset at the end of the long hold
+        last = end - 0.1 * US
+        offset = measure.sample(time, out, last)[0] - measure.sample(time, hold, last)[0]
+        reference = hold + offset
+        inside = time <= last
+        settling.append(measure.settling_time(time[inside], out[inside], reference[inside],
+                                              edge, BAND))
+        error = out - reference
+        error_6us.append(abs(measure.sample(time, error, edge + WINDOW_CLOSE)[0]))
+        peaks.append(measure.overshoot(time[inside], error[inside], 0.0, edge + 0.1 * US,
+                                       initial - final))
+    emit("settling_us", measure.worst(settling) / US)
+    emit("error_6us_mv", measure.worst(error_6us) * 1e3)
+    emit("overshoot_mv", measure.worst(peaks) * 1e3)
+
+
+def held_samples(wave, first_cycle, count, node="v(vout)"):
+    time = measure.column(wave, "time")
+    return measure.sample(time, measure.column(wave, node),
+                          edges(first_cycle, count) + WINDOW_CLOSE)
+
+
+def sfdr():
+    samples = held_samples(table("sfdr.txt"), 1, SFDR_SAMPLES)
+    emit("sfdr_db", measure.sfdr_db(samples))
+
+
+def psrr():
+    wave = table("psrr.txt")
+    instants = edges(1, PSRR_SAMPLES) + WINDOW_CLOSE
+    samples = held_samples(wave, 1, PSRR_SAMPLES)
+    response = measure.sine_amplitude(instants, samples, PSRR_FREQUENCY)
+    emit("psrr_db", measure.rejection_db(PSRR_AMPLITUDE, response))
+    emit("psrr_response_uv", response * 1e6)
+
+
+def droop():
+    wave = table("droop.txt")
+    time = measure.column(wave, "time")
+    hold = measure.column(wave, "v(xdut.xip.xcore.hold)")
+    figures = []
+    for name, edge in (("high", 29 * US), ("low", 49 * US)):
+        rate = measure.slope(time, hold, edge + 8 * US, edge + 12 * US)
+        figures.append(abs(rate) * 12 * US)
+        emit(f"droop_{name}_mv", figures[-1] * 1e3)
+    emit("droop_mv", measure.worst(figures) * 1e3)
+
+
+def noise():
+    wave = table("noise.txt")
+    buffer_rms = float(measure.column(wave, "onoise_total")[-1])
+    capacitance = float(measure.column(wave, "hold_capacitance")[-1])
+    temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    if not np.isfinite(temp):
+        raise measure.MeasureError("SIGNOFF_TEMP is not set")
+    sampled = measure.ktc_noise(temp, capacitance)
+    emit("buffer_noise_uv", buffer_rms * 1e6)
+    emit("ktc_noise_uv", sampled * 1e6)
+    emit("noise_uv", measure.total_noise(buffer_rms, sampled) * 1e6)
+
+
+# WHOLE CIRCUIT
+
+def function():
+    wave = table("function.txt")
+    # cycle 0 tracks the last channel, so every measured sample follows a step
+    samples = held_samples(wave, 1, len(FUNCTION_CHANNELS))
+    errors = np.abs(samples - np.array(FUNCTION_CHANNELS))
+    emit("error_mv", measure.worst(errors) * 1e3)
+
+
+def startup():
+    wave = table("startup.txt")
+    release = 20 * US
+    count = 6
+    samples = held_samples(wave, 1, count)
+    settled = np.abs(samples - samples[-1]) <= BAND
+    if not settled[-2]:
+        raise measure.MeasureError("the held samples had not settled by the end of the run")
+    first = count - 1
+    while first > 0 and settled[first - 1]:
+        first -= 1
+    instants = edges(1, count) + WINDOW_CLOSE
+    emit("wake_us", (instants[first] - release) / US)
+
+
+# PRODUCTION TEST MODES
+
+def exthold():
+    wave = table("exthold.txt")
+    time = measure.column(wave, "time")
+    hold = measure.column(wave, "v(xdut.xip.xcore.hold)")
+    bus = measure.column(wave, "v(atb)")
+    normal_edge, extended_edge = 49 * US, 89 * US
+    normal = measure.slope(time, hold, normal_edge + 8 * US, normal_edge + 12 * US)
+    extended = measure.slope(time, bus, extended_edge + 8 * US, extended_edge + 256 * US)
+    if normal == 0:
+        raise measure.MeasureError("the normal hold shows no leakage to compare")
+    emit("normal_slope_uv_per_us", normal * 1e6 * US)
+    emit("extended_slope_uv_per_us", extended * 1e6 * US)
+    emit("leakage_mismatch_pct", abs(extended - normal) / abs(normal) * 100)
+
+
+def stability():
+    cases = {}
+    for state in ("quiescent", "inp", "fb", "bus"):
+        for level in ("0.1", "0.3", "0.5"):
+            wave = table(f"loop_{state}_{level}.txt")
+            frequency = measure.column(wave, "frequency")
+            # loop gain is minus the response from FB to OUT
+            real = -measure.column(wave, "re_h")
+            imag = -measure.column(wave, "im_h")
+            cases[state, level] = (measure.phase_margin(frequency, real, imag),
+                                   measure.unity_frequency(frequency, real, imag))
+    worst = {state: measure.worst([cases[state, level][0] for level in ("0.1", "0.3", "0.5")],
+                                  larger_is_worse=False)
+             for state in ("quiescent", "inp", "fb", "bus")}
+    emit("pm_quiescent_deg", worst["quiescent"])
+    emit("pm_peak_inp_deg", worst["inp"])
+    emit("pm_peak_fb_deg", worst["fb"])
+    emit("pm_peak_deg", min(worst["inp"], worst["fb"]))
+    emit("pm_test_bus_deg", worst["bus"])
+    emit("unity_quiescent_khz", cases["quiescent", "0.3"][1] / 1e3)
+
+
+BENCHES = {name: globals()[name] for name in (
+    "settle", "sfdr", "psrr", "droop", "noise", "function", "startup", "exthold", "stability")}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m nonslew.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[0]]()
+    except measure.MeasureError as error:
+        print(f"{argv[0]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,162 @@
+import math
+
+import numpy as np
+import pytest
+
+from nonslew import post
+
+US = 1e-6
+
+
+def write(folder, name, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[key] for key in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    (folder / name).write_text("\n".join(lines) + "\n")
+
+
+def figures(capsys):
+    printed = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        printed[name] = float(value)
+    return printed
+
+
+@pytest.fixture
+def run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    return tmp_path
+
+
+def held_wave(values, first_cycle=1, stop=None):
+    """Staircase that holds each value from its hold edge to the next."""
+    edges = post.edges(first_cycle, len(values))
+    stop = stop or edges[-1] + 10 * US
+    time = np.linspace(0, stop, 200001)
+    wave = np.full_like(time, values[0])
+    for edge, value in zip(edges, values):
+        wave[time >= edge] = value
+    return time, wave
+
+
+# SETTLING
+
+def settle_wave(tau_rise, tau_fall):
+    time = np.linspace(0, 117 * US, 117001)
+    hold = np.where(time < 69 * US, 0.5, 0.1) - 2e-6 * time / US
+    out = hold + 3e-3
+    for edge, tau, kick in ((29 * US, tau_rise, -0.35), (77 * US, tau_fall, 0.35)):
+        after = time >= edge + 0.1 * US
+        out = out + np.where(after & (time < edge + 40 * US),
+                             kick * np.exp(-(time - edge - 0.1 * US) / tau), 0.0)
+    return time, out, hold
+
+
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_settle_picks_the_slower_event(run, capsys, slow_first):
+    fast, slow = 0.3 * US, 0.6 * US
+    time, out, hold = settle_wave(slow, fast) if slow_first else settle_wave(fast, slow)
+    write(run, "settle.txt", {"time": time, "v(vout)": out, "v(xdut.xip.xcore.hold)": hold})
+    post.settle()
+    printed = figures(capsys)
+    expected = 0.1 + 0.6 * math.log(0.35 / 0.4e-3)
+    assert printed["settling_us"] == pytest.approx(expected, rel=0.01)
+    assert printed["error_6us_mv"] == pytest.approx(
+        350 * math.exp(-5.9 / 0.6), rel=0.02)
+
+
+# HELD SAMPLES
+
+def test_sfdr_of_held_sine(run, capsys):
+    index = np.arange(post.SFDR_SAMPLES)
+    values = 0.3 + 0.2 * np.sin(2 * math.pi * 5 * index / 128)
+    values += 0.2e-3 * np.sin(2 * math.pi * 10 * index / 128)
+    time, wave = held_wave(values)
+    write(run, "sfdr.txt", {"time": time, "v(vout)": wave})
+    post.sfdr()
+    assert figures(capsys)["sfdr_db"] == pytest.approx(60.0, abs=0.05)
+
+
+def test_psrr_of_held_ripple(run, capsys):
+    instants = post.edges(1, post.PSRR_SAMPLES) + post.WINDOW_CLOSE
+    values = 0.3 + 0.2e-3 * np.sin(2 * math.pi * 1e3 * instants)
+    time, wave = held_wave(values)
+    write(run, "psrr.txt", {"time": time, "v(vout)": wave})
+    post.psrr()
+    assert figures(capsys)["psrr_db"] == pytest.approx(40.0, abs=0.05)
+
+
+@pytest.mark.parametrize("worse", ["high", "low"])
+def test_droop_takes_the_worse_level(run, capsys, worse):
+    time = np.linspace(0, 62 * US, 62001)
+    rates = {"high": -10.0, "low": 4.0} if worse == "high" else {"high": -4.0, "low": 10.0}
+    hold = np.where(time < 49 * US, 0.5 + rates["high"] * time, 0.1 + rates["low"] * time)
+    write(run, "droop.txt", {"time": time, "v(xdut.xip.xcore.hold)": hold})
+    post.droop()
+    assert figures(capsys)["droop_mv"] == pytest.approx(10.0 * 12 * US * 1e3, rel=1e-6)
+
+
+def test_function_error(run, capsys):
+    values = np.array(post.FUNCTION_CHANNELS) + 1e-3
+    values[4] -= 3.5e-3
+    time, wave = held_wave(values)
+    write(run, "function.txt", {"time": time, "v(vout)": wave})
+    post.function()
+    assert figures(capsys)["error_mv"] == pytest.approx(2.5, rel=1e-6)
+
+
+def test_startup_finds_the_first_settled_sample(run, capsys):
+    values = [0.0, 0.25, 0.3002, 0.3001, 0.3, 0.3]
+    time, wave = held_wave(values)
+    write(run, "startup.txt", {"time": time, "v(vout)": wave})
+    post.startup()
+    # the third sample (edge at 69 us, read at 75 us) lies 0.2 mV from the last
+    assert figures(capsys)["wake_us"] == pytest.approx(55.0)
+
+
+def test_noise_adds_ktc(run, capsys):
+    write(run, "noise.txt", {"frequency": np.array([1e3]),
+                             "onoise_total": np.array([100e-6]),
+                             "hold_capacitance": np.array([4e-12])})
+    post.noise()
+    printed = figures(capsys)
+    assert printed["ktc_noise_uv"] == pytest.approx(32.2, rel=0.01)
+    assert printed["noise_uv"] == pytest.approx(math.hypot(100, 32.2), rel=0.01)
+
+
+def test_exthold_compares_slopes(run, capsys):
+    time = np.linspace(0, 346 * US, 34601)
+    hold = 0.5 - 1.0 * time
+    bus = 0.5 - 1.2 * time
+    write(run, "exthold.txt", {"time": time, "v(xdut.xip.xcore.hold)": hold, "v(atb)": bus})
+    post.exthold()
+    assert figures(capsys)["leakage_mismatch_pct"] == pytest.approx(20.0, rel=1e-6)
+
+
+# LOOP GAIN
+
+def test_stability_worst_over_levels(run, capsys):
+    frequency = np.logspace(1, 8, 281)
+    s = 1j * frequency
+    for state, second in (("quiescent", 1e6), ("inp", 5e5), ("fb", 3e5), ("bus", 4e5)):
+        for level, gain in (("0.1", 1e3), ("0.3", 2e3), ("0.5", 1e3)):
+            loop = gain / ((1 + s / 100) * (1 + s / second))
+            write(run, f"loop_{state}_{level}.txt",
+                  {"frequency": frequency, "re_h": -loop.real, "im_h": -loop.imag})
+    post.stability()
+    printed = figures(capsys)
+    assert printed["pm_peak_deg"] == printed["pm_peak_fb_deg"]
+    assert printed["pm_peak_fb_deg"] < printed["pm_peak_inp_deg"] < printed["pm_quiescent_deg"]
+
+
+# MISSING INPUT
+
+def test_missing_result_fails(run, capsys):
+    assert post.main(["sfdr"]) == 1
+    assert "no such result file" in capsys.readouterr().err
+
+
+def test_unknown_bench_fails():
+    assert post.main(["nothing"]) == 2
