@@ -3,15 +3,25 @@ PYTHON ?= python3
 CORNER ?= typical
 SIM := build/signoff/nonslew.sim
 
-.PHONY: all rtl logic pytest signoff test sim clean
+.PHONY: all rtl logic plots pytest signoff test sim clean
 
 # MAIN JOB
 all: build/plots/function_$(CORNER).png
 
 build/plots/function_$(CORNER).png: rtl
 	signoff sim $(CONFIG) function --corner $(CORNER) --samples 0
-	$(PYTHON) -m nonslew.plot $(SIM).function/spec/function/$(CORNER)/function.txt $@ \
+	$(PYTHON) -m nonslew.plot function $(SIM).function/spec/function/$(CORNER)/function.txt $@ \
 		--title "function bench, schematic, $(CORNER)"
+
+# DATASHEET PLOTS
+# doc/plots is written by this target from fresh typical runs
+plots: rtl
+	signoff sim $(CONFIG) function --corner typical --samples 0
+	signoff sim $(CONFIG) stability --corner typical --samples 0
+	$(PYTHON) -m nonslew.plot function $(SIM).function/spec/function/typical/function.txt \
+		doc/plots/function_typical.png --title "function bench, schematic, typical"
+	$(PYTHON) -m nonslew.plot loop $(SIM).stability/spec/stability/typical \
+		doc/plots/loop_gain_typical.png --title "loop gain at VIN 0.3 V, schematic, typical"
 
 # CONTROLLER
 rtl: build/rtl/nonslew_ctrl.vvp

@@ -6,9 +6,9 @@ nonslew droop: 0.5 V and 0.1 V held in turn, the input at the other level
 .include benches/lib/interface.sp
 
 * SUPPLIES
-Vsupply VDDS 0 {vdd}
+Vsupply VDDS 0 pwl(0 0 0.2u {vdd})
 Rsupply VDDS VDD 1
-Vdrive VDRV 0 {vdd}
+Vdrive VDRV 0 pwl(0 0 0.2u {vdd})
 Xref VDD IREF bench_iref
 
 * PINS
@@ -37,7 +37,7 @@ Xmeter ATB 0 bench_meter
 set wr_singlescale
 set wr_vecnames
 save v(xdut.xip.xcore.hold)
-tran 100n 62u
+tran 100n 62u uic
 wrdata droop.txt v(xdut.xip.xcore.hold)
 .endc
 .end

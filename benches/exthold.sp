@@ -6,9 +6,9 @@ nonslew exthold: normal-hold leakage against the extended hold of TM 10
 .include benches/lib/interface.sp
 
 * SUPPLIES
-Vsupply VDDS 0 {vdd}
+Vsupply VDDS 0 pwl(0 0 0.2u {vdd})
 Rsupply VDDS VDD 1
-Vdrive VDRV 0 {vdd}
+Vdrive VDRV 0 pwl(0 0 0.2u {vdd})
 Xref VDD IREF bench_iref
 
 * PINS
@@ -38,7 +38,7 @@ Xmeter ATB 0 bench_meter
 set wr_singlescale
 set wr_vecnames
 save v(atb) v(xdut.xip.xcore.hold)
-tran 100n 346u
+tran 100n 346u uic
 wrdata exthold.txt v(xdut.xip.xcore.hold) v(atb)
 .endc
 .end

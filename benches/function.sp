@@ -6,9 +6,9 @@ nonslew function: eight channels through the whole circuit in normal mode
 .include benches/lib/interface.sp
 
 * SUPPLIES
-Vsupply VDDS 0 {vdd}
+Vsupply VDDS 0 pwl(0 0 0.2u {vdd})
 Rsupply VDDS VDD 1
-Vdrive VDRV 0 {vdd}
+Vdrive VDRV 0 pwl(0 0 0.2u {vdd})
 Xref VDD IREF bench_iref
 
 * PINS
@@ -40,7 +40,7 @@ Xmeter ATB 0 bench_meter
 set wr_singlescale
 set wr_vecnames
 save v(vin) v(vout) v(track) v(xdut.xip.xcore.hold) v(xdut.xip.ck)
-tran 100n 176u
+tran 100n 176u uic
 wrdata function.txt v(vin) v(xdut.xip.xcore.hold) v(vout) v(track) v(xdut.xip.ck)
 .endc
 .end

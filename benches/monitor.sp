@@ -6,10 +6,10 @@ nonslew monitor: test-bus copy of the tail current in TM 01
 
 * SUPPLIES
 * VDDT feeds exactly the tail and monitor units, through its own ammeter
-Vsupply VDDS 0 {vdd}
+Vsupply VDDS 0 pwl(0 0 0.2u {vdd})
 Rsupply VDDS VDD 1
 Vtail VDD VDDT 0
-Vdrive VDRV 0 {vdd}
+Vdrive VDRV 0 pwl(0 0 0.2u {vdd})
 Xref VDD IREF bench_iref
 
 * PINS
@@ -38,7 +38,7 @@ Xdut VDD VDDT 0 VIN VOUT ATB IREF TRACK CLK RST_N TM0 TM1 PD nonslew_ip
 
 .control
 save i(vtail) i(vbus)
-tran 100n 41u
+tran 100n 41u uic
 meas tran tail_supply avg i(vtail) from=37u to=41u
 meas tran bus_current avg i(vbus) from=37u to=41u
 let tail_current = tail_supply - bus_current

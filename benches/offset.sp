@@ -6,9 +6,9 @@ nonslew offset: through mode held static at 0.3 V
 .include benches/lib/interface.sp
 
 * SUPPLIES
-Vsupply VDDS 0 {vdd}
+Vsupply VDDS 0 pwl(0 0 0.2u {vdd})
 Rsupply VDDS VDD 1
-Vdrive VDRV 0 {vdd}
+Vdrive VDRV 0 pwl(0 0 0.2u {vdd})
 Xref VDD IREF bench_iref
 
 * PINS
@@ -31,7 +31,7 @@ Xmeter ATB 0 bench_meter
 
 .control
 save v(vin) v(vout)
-tran 100n 50u
+tran 100n 50u uic
 let offset_wave = v(vout) - v(vin)
 meas tran offset_v find offset_wave at=50u
 let offset_mv = offset_v * 1e3

@@ -7,9 +7,9 @@ nonslew power: three cycles of full-scale channel steps, test bus off
 
 * SUPPLIES
 * IREF is drawn from VDD, so the reference is counted
-Vsupply VDDS 0 {vdd}
+Vsupply VDDS 0 pwl(0 0 0.2u {vdd})
 Rsupply VDDS VDD 1
-Vdrive VDRV 0 {vdd}
+Vdrive VDRV 0 pwl(0 0 0.2u {vdd})
 Xref VDD IREF bench_iref
 
 * PINS
@@ -35,7 +35,7 @@ Xmeter ATB 0 bench_meter
 
 .control
 save v(vdds) i(vsupply)
-tran 100n 81u
+tran 100n 81u uic
 let supply_power = -v(vdds) * i(vsupply)
 meas tran average_power avg supply_power from=21u to=81u
 let power_uw = average_power * 1e6

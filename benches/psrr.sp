@@ -7,9 +7,10 @@ nonslew psrr: 20 mV at 1 kHz on VDD, seen in the held output
 
 * SUPPLIES
 * the pin drivers and the ADC switch run from a clean supply of their own
-Vsupply VDDS 0 sin({vdd} 20m 1k)
+Vsupply VDDS RIPPLE pwl(0 0 0.2u {vdd})
+Vripple RIPPLE 0 sin(0 20m 1k)
 Rsupply VDDS VDD 1
-Vdrive VDRV 0 {vdd}
+Vdrive VDRV 0 pwl(0 0 0.2u {vdd})
 Xref VDD IREF bench_iref
 
 * PINS
@@ -37,7 +38,7 @@ Xmeter ATB 0 bench_meter
 set wr_singlescale
 set wr_vecnames
 save v(vout)
-tran 100n 1016u
+tran 100n 1016u uic
 wrdata psrr.txt v(vout)
 .endc
 .end

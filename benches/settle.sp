@@ -6,9 +6,9 @@ nonslew settle: two 0.4 V channel steps, each kicked by the ADC capacitor
 .include benches/lib/interface.sp
 
 * SUPPLIES
-Vsupply VDDS 0 {vdd}
+Vsupply VDDS 0 pwl(0 0 0.2u {vdd})
 Rsupply VDDS VDD 1
-Vdrive VDRV 0 {vdd}
+Vdrive VDRV 0 pwl(0 0 0.2u {vdd})
 Xref VDD IREF bench_iref
 
 * PINS
@@ -40,7 +40,7 @@ Xmeter ATB 0 bench_meter
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(xdut.xip.xcore.hold)
-tran 100n 117u
+tran 100n 117u uic
 wrdata settle.txt v(vout) v(xdut.xip.xcore.hold)
 .endc
 .end

@@ -6,9 +6,9 @@ nonslew sfdr: 128 held samples of a 0.4 Vpp sine, 5 cycles in the record
 .include benches/lib/interface.sp
 
 * SUPPLIES
-Vsupply VDDS 0 {vdd}
+Vsupply VDDS 0 pwl(0 0 0.2u {vdd})
 Rsupply VDDS VDD 1
-Vdrive VDRV 0 {vdd}
+Vdrive VDRV 0 pwl(0 0 0.2u {vdd})
 Xref VDD IREF bench_iref
 
 * PINS
@@ -37,7 +37,7 @@ Xmeter ATB 0 bench_meter
 set wr_singlescale
 set wr_vecnames
 save v(vout)
-tran 100n 2576u
+tran 100n 2576u uic
 wrdata sfdr.txt v(vout)
 .endc
 .end

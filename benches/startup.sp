@@ -38,7 +38,7 @@ Xmeter ATB 0 bench_meter
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(vdds) i(vsupply)
-tran 100n 136u
+tran 100n 136u uic
 let supply_power = -v(vdds) * i(vsupply)
 meas tran down_power avg supply_power from=12u to=19u
 let powerdown_nw = down_power * 1e9

@@ -1,16 +1,25 @@
 .subckt nonslew_buffer VDD VDDT VSS INP FB OUT IMON IBT IB2 IBW IBPK WEN WFORCE WFORCEFB PD
 
 * INPUT PAIR
-* 8 um per side at L 1 um keeps VSG under 0.33 V at 50 nA in ss 0 C, with each well on the tail node
-XM1A STAGE1 INP TAIL TAIL sg13_lv_pmos w=4u l=1u
-XM1B STAGE1 INP TAIL TAIL sg13_lv_pmos w=4u l=1u
-XM2A MIRROR FB TAIL TAIL sg13_lv_pmos w=4u l=1u
-XM2B MIRROR FB TAIL TAIL sg13_lv_pmos w=4u l=1u
+* 5 x 4 um per side at L 1 um runs 125 nA per side at 6 nA/um, deep in weak inversion.
+* The wells sit on VDD, so body effect lifts the tail most at 0.1 V in (the drains keep about
+* 0.3 V at ff 70 C) and least at 0.5 V in, where the tail still keeps 0.21 V at ss 1.08 V 0 C.
+XM1A STAGE1 INP TAIL VDD sg13_lv_pmos w=4u l=1u
+XM1B STAGE1 INP TAIL VDD sg13_lv_pmos w=4u l=1u
+XM1C STAGE1 INP TAIL VDD sg13_lv_pmos w=4u l=1u
+XM1D STAGE1 INP TAIL VDD sg13_lv_pmos w=4u l=1u
+XM1E STAGE1 INP TAIL VDD sg13_lv_pmos w=4u l=1u
+XM2A MIRROR FB TAIL VDD sg13_lv_pmos w=4u l=1u
+XM2B MIRROR FB TAIL VDD sg13_lv_pmos w=4u l=1u
+XM2C MIRROR FB TAIL VDD sg13_lv_pmos w=4u l=1u
+XM2D MIRROR FB TAIL VDD sg13_lv_pmos w=4u l=1u
+XM2E MIRROR FB TAIL VDD sg13_lv_pmos w=4u l=1u
 
 * MIRROR LOAD
-* 8 um length because the kit's NMOS output resistance grows only slowly with length
-XM3 MIRROR MIRROR VSS VSS sg13_lv_nmos w=1u l=8u
-XM4 STAGE1 MIRROR VSS VSS sg13_lv_nmos w=1u l=8u
+* 50 nA/um at L 2 um, the density and length of the second-stage units, so STAGE1 rests
+* at the level of MIRROR and the pair sees no systematic imbalance
+XM3 MIRROR MIRROR VSS VSS sg13_lv_nmos w=2.5u l=2u
+XM4 STAGE1 MIRROR VSS VSS sg13_lv_nmos w=2.5u l=2u
 
 * TAIL UNITS
 * eleven identical units, 2 x 4 um for matching between the tail and the monitor copy
@@ -27,20 +36,31 @@ XT9 TAIL IBT VDDT VDDT sg13_lv_pmos w=2u l=4u
 XTM MONITOR IBT VDDT VDDT sg13_lv_pmos w=2u l=4u
 
 * MONITOR CASCODE
-* one fifth of a pair side at the same L, so its source sits where the tail node sits
-XMC IMON OUT MONITOR MONITOR sg13_lv_pmos w=1.6u l=1u
+* one fifth of a pair side with its well on VDD as well, so its source sits where the tail node sits
+XMC IMON OUT MONITOR VDD sg13_lv_pmos w=4u l=1u
 
 * TAIL BIAS
-* five units take IBT, so each tail unit carries one fifth of it
+* two units take IBT, so each tail unit carries 25 nA and the tail 250 nA.
+* The limiter's pull on IBT is multiplied by five as well, which sets the tail peak near 2.7 uA.
 XTD0 IBT IBT VDD VDD sg13_lv_pmos w=2u l=4u
 XTD1 IBT IBT VDD VDD sg13_lv_pmos w=2u l=4u
-XTD2 IBT IBT VDD VDD sg13_lv_pmos w=2u l=4u
-XTD3 IBT IBT VDD VDD sg13_lv_pmos w=2u l=4u
-XTD4 IBT IBT VDD VDD sg13_lv_pmos w=2u l=4u
 
 * SECOND STAGE
-* 1.5 uA quiescent, 15 times the tail, keeps the output pole clear of the crossover with the test bus on OUT
-XM6 OUT STAGE1 VSS VSS sg13_lv_nmos w=5u l=2u
+* twelve mirror units carry the 1.5 uA pull-up current at the mirror's density
+XM6A OUT STAGE1 VSS VSS sg13_lv_nmos w=2.5u l=2u
+XM6B OUT STAGE1 VSS VSS sg13_lv_nmos w=2.5u l=2u
+XM6C OUT STAGE1 VSS VSS sg13_lv_nmos w=2.5u l=2u
+XM6D OUT STAGE1 VSS VSS sg13_lv_nmos w=2.5u l=2u
+XM6E OUT STAGE1 VSS VSS sg13_lv_nmos w=2.5u l=2u
+XM6F OUT STAGE1 VSS VSS sg13_lv_nmos w=2.5u l=2u
+XM6G OUT STAGE1 VSS VSS sg13_lv_nmos w=2.5u l=2u
+XM6H OUT STAGE1 VSS VSS sg13_lv_nmos w=2.5u l=2u
+XM6I OUT STAGE1 VSS VSS sg13_lv_nmos w=2.5u l=2u
+XM6J OUT STAGE1 VSS VSS sg13_lv_nmos w=2.5u l=2u
+XM6K OUT STAGE1 VSS VSS sg13_lv_nmos w=2.5u l=2u
+XM6L OUT STAGE1 VSS VSS sg13_lv_nmos w=2.5u l=2u
+* 1.5 uA quiescent, six times the tail, keeps the output pole clear of the crossover with the test bus on OUT.
+* Keep the pull-up at L 2 um because L 4 um doubles the gate load on IB2 and leaves a 1 us tail after a boost.
 XP2D IB2 IB2 VDD VDD sg13_lv_pmos w=2u l=2u
 XP00 OUT IB2 VDD VDD sg13_lv_pmos w=2u l=2u
 XP01 OUT IB2 VDD VDD sg13_lv_pmos w=2u l=2u
@@ -74,10 +94,11 @@ XP28 OUT IB2 VDD VDD sg13_lv_pmos w=2u l=2u
 XP29 OUT IB2 VDD VDD sg13_lv_pmos w=2u l=2u
 
 * COMPENSATION
-* Rz of about 130 kOhm, several times 1/gm2, puts a left-half-plane zero near the crossover at the
-* FB-wins peak, where gm1 is ten times quiescent and the pull-up is not boosted
-XRZ STAGE1 NULLING VSS rppd w=0.5u l=250u
-XCC NULLING OUT cap_cmim w=20u l=20u
+* Cc of 1.5 pF against the 250 nA tail keeps the crossover near 380 kHz and lowers kT/Cc noise.
+* Rz of 120 squares (31 kOhm, about 1.3/gm2) moves the zero into the left half plane and
+* keeps its own noise small, because its noise reaches OUT unattenuated from the crossover up to gm2/CL.
+XRZ STAGE1 NULLING VSS rppd w=0.5u l=60u
+XCC NULLING OUT cap_cmim w=31.6u l=31.6u
 
 * WTA BIAS
 XWD0 IBW IBW VDD VDD sg13_lv_pmos w=1u l=2u
@@ -151,8 +172,8 @@ XHD2 WINDOWNB IBW VDD VDD sg13_lv_pmos w=1u l=2u
 XHD3 WINDOWNB IBW VDD VDD sg13_lv_pmos w=1u l=2u
 
 * BOOST OUTPUTS
-* limiters are fingered copies of the 10 nA peak reference, 30 for the tail (about 1 uA) and 15 for
-* the pull-up (about 8 uA), because a stronger pull-up outruns the Miller node and crowbars the second stage
+* limiters are fingered copies of the 10 nA peak reference, 30 for the tail (about 2.7 uA with two bias units)
+* and 15 for the pull-up (about 8 uA), because a stronger pull-up outruns the Miller node and crowbars the second stage
 XSU LIMTAIL WINUPB IBT VDD sg13_lv_pmos w=2u l=0.5u
 XSD LIMTAIL WINDOWNB IBT VDD sg13_lv_pmos w=2u l=0.5u
 XLT LIMTAIL PEAKREF VSS VSS sg13_lv_nmos w=15u l=2u ng=30

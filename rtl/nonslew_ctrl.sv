@@ -43,11 +43,12 @@ module nonslew_ctrl #(
   // TRACK GATE
   // A latch open while TRACK is low sets the gate before TRACK rises, so CK is
   // either TRACK itself or stays low for a whole cycle, and never gives a runt.
+  // The live mode enters the latch because a count left with CLK stopped never
+  // clears, and a reset must not open the gate while TRACK is high.
   logic holding;
   logic gate_en;
   always_latch begin
-    if (!rst_n) gate_en = 1'b1;
-    else if (!track) gate_en = !holding;
+    if (!track) gate_en = !(holding && tm == EXTENDED);
   end
 
   assign ck = thru || (track && gate_en);

@@ -18,7 +18,8 @@ module nonslew_ctrl_tb;
 
   // STIMULUS CLOCKS
   // CLK is locked to TRACK as on the tester: TRACK rises at 1 us into each cycle
-  always #(CLOCK_PERIOD / 2) clk = !clk;
+  bit clock_running = 1'b1;
+  always #(CLOCK_PERIOD / 2) clk = clock_running ? !clk : clk;
   initial begin
     #1000;
     forever begin
@@ -118,6 +119,32 @@ module nonslew_ctrl_tb;
     @(posedge track);
     #10 check(ck, "CK follows TRACK after a reset");
     tm = 2'b00;
+
+    // RESET WHILE A STRETCHED HOLD COVERS A TRACK PHASE
+    // CK must stay low until TRACK falls, with no runt from the reset
+    wait_track_middle();
+    tm = 2'b10;
+    @(negedge track);
+    @(posedge track);
+    #2000 check(!ck, "CK low in the stretched track phase");
+    #5950 rst_n = 1'b0;
+    #10 check(!ck, "no CK pulse from a reset while TRACK is high");
+    #100 rst_n = 1'b1;
+    tm = 2'b00;
+    @(posedge track);
+    #10 check(ck, "CK follows TRACK after a reset in a stretched hold");
+
+    // LEAVING EXTENDED HOLD WITH CLK STOPPED
+    tm = 2'b10;
+    wait_track_middle();
+    @(negedge track);
+    #30000 clock_running = 1'b0;
+    tm = 2'b00;
+    repeat (3) begin
+      @(posedge track);
+      #10 check(ck, "CK follows TRACK in TM 00 with CLK stopped");
+    end
+    clock_running = 1'b1;
 
     repeat (2) @(posedge track);
     $display("failures = %0d", failures);

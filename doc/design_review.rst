@@ -1,0 +1,114 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, and a second review of the plan followed (S1 and S2). The implementation then changed the plan in four places: a second force pin on the buffer, the input pair's wells on VDD, the buffer's currents and compensation, and the controller's TRACK gate. Those changes had the same review (C1 to C5). Each finding that held is listed below with the failing case, its severity, the fix, and the test or run that now covers it. High means a locked row or the function fails, medium a margin under about 20% or a bench that cannot see the fault, low a budget error without a failing row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The multiplexer moved and the ADC switch closed at the TRACK pin edge, 1.5 to 3 ns before the switch opens, which puts 1.2 to 3.8 mV into a sample after a 0.4 V step.
+     - high
+     - The multiplexer advances and the ADC window opens 100 ns after the hold edge in every bench.
+     - every transient deck in benches/; the function bench (error_mv)
+   * - R2
+     - Settling judged against the output's own value at 6 us cannot fail, so a 1.3 us tail reads 5.5 us.
+     - medium
+     - The ADC switch stays closed through a 40 us hold, the reference is V(HOLD) plus the final offset, and the last exit from 0.4 mV is reported with the error at 6 us and the overshoot.
+     - settle bench; tests/test_measure.py (test_settling_reports_a_slow_tail), tests/test_post.py (test_settle_picks_the_slower_event)
+   * - R3
+     - The tail current could only be read by a device probe, which does not survive extraction, and the leaf bench left the decode and the test mux out.
+     - high
+     - VDDT feeds exactly the ten tail units and the monitor unit. The monitor bench runs nonslew_ip in TM 01 with an ammeter in VDDT.
+     - monitor bench (monitor and monitor_mismatch rows)
+   * - R4
+     - 256 CLK periods from a hold edge end inside a track phase, so CK gave a runt or an undefined hold, and hold edges inside the count were undefined.
+     - medium
+     - Edges are ignored while the count runs, and CK follows TRACK again only from a rising edge of TRACK. The droop is read over exactly 256 us.
+     - tb/nonslew_ctrl_tb.sv (hold length 272 us, no CK while TRACK is low); exthold bench
+   * - R5
+     - Leakage windows began 1 us after the edge, during the buffer's recovery from the ADC kick, which moves the hold node by about half the leakage signal.
+     - medium
+     - Slopes are fitted from 8 to 12 us after the edge (scaled to 12 us) and from 8 to 256 us in extended hold.
+     - droop and exthold benches; tests/test_post.py (droop and exthold cases)
+   * - R6
+     - With SOUT on, OUT drives the 10 pF bus through the gate and the phase margin falls to 35 to 44 degrees, and switching the bus on dumps its charge on OUT.
+     - medium
+     - A stability row with the bus connected (pm_test_bus), and TM 10 and 11 are entered during a track phase.
+     - stability bench; exthold bench (TM 10 entered at 83 us, in track)
+   * - R7
+     - The CPU budget was about 2.7 times low, mostly through a 1 ms offset run on every mismatch sample.
+     - medium
+     - The offset comes from 50 us of static through mode. Bench CPU times are measured and recorded.
+     - offset bench; doc/cpu.md
+   * - R8
+     - The droop bench held only 0.5 V, while 0.1 V gives the inner switch a gate-source voltage of only -0.1 V.
+     - medium
+     - The droop bench holds 0.5 V and 0.1 V in turn and reports the worse, and the inner device is 0.5 um wide.
+     - droop bench; tests/test_post.py (test_droop_takes_the_worse_level)
+   * - R9
+     - At slow and 0 C an untied input pair needs 0.39 to 0.42 V, leaving the tail 0.16 to 0.2 V, and the monitor copy loses accuracy.
+     - medium
+     - The monitor unit is cascoded from OUT. The pair's wells were first on the common source, which left the pair without VSD at ff with 0.1 V in (38 dB of gain), so they moved to VDD. The tail keeps 0.21 V at ss, 1.08 V, 0 C and 0.5 V in.
+     - sizing/buffer.py; monitor bench at 0.5 V; function bench at all corners
+   * - R10
+     - .noise over a floating hold node integrates gate-current shot noise from 1 Hz, 50 to 100 uV that a 12 us hold never sees.
+     - medium
+     - .noise runs in track with the source resistor noiseless, and kT/C of the hold capacitor at the corner is added once.
+     - noise bench; tests/test_post.py (test_noise_adds_ktc)
+   * - R11
+     - A rising slew needs I2/I1 of at least 4.8, the kick turns the second stage off, and boosting the pull-up on either polarity overshoots by 0.2 to 0.4 V.
+     - medium
+     - Quiescent I2/I1 is 6 (1.5 uA against 250 nA), and the pull-up is boosted only while INP wins. The settle bench prints the overshoot.
+     - settle bench (overshoot_mv)
+   * - R12
+     - In hold nothing sets the hold node's DC level, so AC benches could describe a circuit at 0 or 0.8 V.
+     - medium
+     - Loop gain and noise run with the switch held on through THRU at VIN 0.1, 0.3 and 0.5 V, and every transient bench runs one full cycle before the first measured event.
+     - stability and noise benches
+   * - R13
+     - The WTA boost was counted once a cycle, but each cycle has a track step and an ADC kick.
+     - low
+     - The power budget counts both events, and the power bench averages three cycles of full-scale steps.
+     - power bench
+   * - S1
+     - In TM 10 the count ends inside a track phase that CK skips, and the TRACK edge that ends this phase, with CK already low, started a new count. The hold capacitor was never refreshed again and drooped about 3 mV more every 260 us, while the hold_agreement row, which reads only the first hold, still passed.
+     - high
+     - A count starts only on a falling edge of CK itself, so TRACK edges are ignored until CK has been high again.
+     - tb/nonslew_ctrl_tb.sv (two extended holds in a row, each 272 us, with a track phase between them)
+   * - S2
+     - WFORCE held only the INP-wins peak. At the FB-wins peak the tail rises tenfold while the pull-up stays quiescent, which gave about 33 degrees of margin against the 45 that the specification sets at the WTA's peak.
+     - high
+     - A second force pin, WFORCEFB, holds the FB-wins peak, and pm_peak is the lower of the two margins. The pull-up runs 1.5 uA quiescent, and Cc of 1.5 pF with Rz of 31 kOhm sets the crossing near 380 kHz.
+     - stability bench (pm_peak_inp_deg, pm_peak_fb_deg, pm_peak_deg)
+   * - C1
+     - TM 10 left for TM 00 with CLK stopped inside the count: the count is cleared only on a CLK edge, so the latch kept CK low in normal mode until a reset.
+     - high
+     - The latch input includes the live mode, so outside TM 10 the gate opens at the next low phase of TRACK.
+     - tb/nonslew_ctrl_tb.sv (leaving TM 10 with CLK stopped)
+   * - C2
+     - Power at typical is 3.24 uW against 4 uW, a margin of 19%, with the 1.5 uA pull-up as 71% of the quiescent current.
+     - medium
+     - None for now. Lowering the pull-up to about 1 uA would save about 0.6 uW but takes margin from the FB-wins peak (55.6 degrees at fast), so the trade is left to the corner work, and the power row is met.
+     - power bench
+   * - C3
+     - Early in a rising slew the tail boost leads the pull-up boost, and I2/I1 falls to about 1.7 against the 2.34 that Cc of 1.5 pF needs, which gives the 30 mV overshoot.
+     - low
+     - None for now, because settling is met at every corner (3.35 us worst). The settle bench prints the overshoot.
+     - settle bench (overshoot_mv)
+   * - C4
+     - A reset while a stretched hold covers a track phase forced the latch open with TRACK high and gave a CK runt of the reset's length.
+     - low
+     - Reset no longer acts on the latch, which opens only while TRACK is low.
+     - tb/nonslew_ctrl_tb.sv (reset while a stretched hold covers a track phase)
+   * - C5
+     - This table and the plan's budgets described the first buffer (wells on the common source, I2/I1 of 15, 100 nA tail, Cc 0.6 pF).
+     - low
+     - R9, R11 and S2 above describe the current buffer. The current figures are in the datasheet.
+     - doc/datasheet.md

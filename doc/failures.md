@@ -2,12 +2,45 @@
 
 Each entry is a failure met while designing, with its cause and the fix now in the sources.
 
+## Switch
+
+- **Bottom plate pulled to -0.44 V at track start.** The boost capacitor floated while the gate charged from it. The bottom-plate pull-down is now released about 0.5 ns after the gate starts to rise, through a weak pull-up into a MOS load in the clock chain, and the gate-connect device is weak.
+- **Clock node kicked to -0.36 V.** A long-channel device in the delay chain coupled through its gate overlap. The chain uses only short devices plus the load.
+- **Stacked pull-up nodes about 0.3 V above VDD.** A stacked pull-up in the delay chain was replaced by one weak long PMOS.
+- **-50 uV track error at fast and 0.5 V.** Leakage from the boosted gate to VSS is drawn from VIN through the boost capacitor. The gate-discharge and through-mode tie devices are stacked, which brought it to -10 uV.
+- **1.43 to 1.66 V overshoot on two internal nodes.** Lengthening two PMOS pull-ups against leakage caused it, so they went back to 0.13 um.
+
+## Buffer
+
+- **DC gain 59.5 dB on the first cut.** The kit's lv NMOS has an Early voltage of only 1 to 2 V in weak inversion at any length. Longer mirror and second-stage devices gave 64 to 66 dB at 0.3 and 0.5 V, and 70 dB was not reached.
+- **Gain of 38 dB at fast with 0.1 V in (first cut).** With the wells on the common source the pair's source sat only 0.156 V above the input, and the pair's drains at the mirror's VGS left it no VSD. The second revision puts the wells on VDD, whose body effect lifts the tail most at 0.1 V in, and matches the mirror and second-stage densities. The unity-gain error is now within 0.6 mV over the range at every corner.
+- **Tail of 184 nA at fast.** The NMOS boost switches leaked about 20 nA at ff 70 C because the comparator nodes swing only up to the WTA tail. Each comparator node now drives an inverter and reverse-biased PMOS switches.
+- **Forced tail of 1.47 uA.** The NMOS limiter copied its reference at another drain voltage. Its finger count was cut from 45 to 30.
+- **Phase margin of 36 to 39 degrees at the FB-wins peak.** Rz was raised, the pull-up went to 1.5 uA and the second-stage device was shortened. The second revision keeps the margin (55.6 degrees at fast) with Cc of 1.5 pF and Rz of 31 kOhm.
+- **58 mV overshoot and a 40 uA crowbar spike on a rising step.** The pull-up peak was too strong, the limiter gate was kicked when the switches closed, and the boost was slow. The pull-up peak was cut to about 8 uA, the limiter gate got a 0.2 pF MIM, and the WTA tail went to 50 nA with stronger drivers.
+- **Output noise of 217 uV (first cut, limit 200 uV with kT/C).** Rz of 130 kOhm gave about 80 uV of it, and Cc of 0.6 pF set a high kT/Cc floor. The second revision uses Cc of 1.5 pF with a 250 nA tail, which keeps the crossing near 380 kHz, and Rz of 31 kOhm. The buffer gives 151 uV.
+- **Longer NMOS for more gain lowered gm2** and the FB-wins margin fell to 35 to 40 degrees, so L stays 2 um.
+- **Pull-up at L 4 um** doubled the gate load on IB2 and left a 1 us tail after each boost (settling 5.8 to 6.3 us), so L stays 2 um.
+
+## Bias and test mux
+
+- **Copies rose 15% from 0.3 to 0.9 V** with a plain 10 um mirror. The mirror is cascoded.
+- **Input cascode in triode at fast** with 1 um cascodes and sparse units, which put the copies 10% high. Denser 0.4 x 10 um units and 0.5 um cascodes fixed it.
+- **Copies 4 to 9% high with a 2:1 ratio.** The bench reference's 100 MOhm shunt adds 5 to 11 nA at the pin. The ratio is 11:5.
+- **A single NMOS in the test mux leaked 186 pA at ff 70 C.** Each gate uses a stack of three NMOS beside its PMOS.
+- **The OUT gate's 0.5 um PMOS was 288 to 504 kOhm at slow and 0.5 V.** It is 2 um wide at L 0.5 um (116 kOhm there).
+
 ## Controller
 
 - **CK glitch at every rising edge of TRACK.** The first cut gated TRACK with a flip-flop clocked by TRACK's own rising edge, so in extended hold CK rose with TRACK and fell again one clock-to-output delay later (a zero-width pulse in Icarus, a runt on silicon). The gate enable is now a latch that is transparent while TRACK is low, the usual clock-gate structure, so the enable is settled before TRACK rises.
 - **A hold edge counted while CK was already low.** Detecting the hold edge on TRACK let the TRACK edge at the end of a stretched hold start a second count, and the hold capacitor was never refreshed again. The count now starts only on a falling edge of CK itself, sampled on CLK together with TM.
 - **A mode entered during a hold acted on the edge before it.** The synchronised edge reached the counter two CLK periods after TRACK fell, so TM 10 entered in those two periods stretched the hold that had already begun. TM is now sampled in the same CLK periods as CK, and a count starts only when TM was 10 at the first sample after the edge.
+- **Extended hold of 152 us instead of 272 us.** The d_cosim input bridge had separate low and high thresholds, so every pin edge passed through an unknown level, and Verilog counted both 0 to X and X to 1 as rising edges of CLK. The count ran at twice the clock rate. The bridge now has a single threshold at mid-supply. The RTL testbench could not see this, and the exthold bench did.
+- **CK stuck low in TM 00 after an extended hold left with CLK stopped.** The count is cleared only on a CLK edge, so the latch kept the gate shut. The latch input now includes the live mode, and the testbench leaves TM 10 with CLK stopped.
+- **A runt CK pulse from a reset inside a stretched track phase.** Reset forced the latch open while TRACK was high. Reset no longer acts on the latch, which stays closed until TRACK falls, and the testbench resets in that phase.
 
-## Testbenches
+## Benches
 
+- **No operating point at the slow corner.** Gmin stepping, source stepping and the transient operating point all failed for the whole IP at ss and 0 C. Supplies now ramp from zero in 0.2 us and every transient starts with `uic`.
+- **Three times the CPU time from the test clock.** A running 1 MHz CLK cost about 45 time points per edge through its driver and bridge. The normal-mode benches hold CLK low.
 - **`$isunknown` in Icarus 13.** It returned true on a fully known vector inside the controller testbench, so every output read as unknown. The testbench uses the reduction-XOR test against `1'bx` instead.

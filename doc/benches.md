@@ -1,0 +1,32 @@
+# Benches
+
+Every locked figure comes from one deck in benches/ (or the controller testbench), run by `signoff` at the corners of the specification. A deck prints its figures as `name = number`, directly or through `python3 -m nonslew.post BENCH`, which reads the waveforms that the deck wrote into its run folder.
+
+## Conventions
+
+- Supplies ramp from zero in 0.2 us and the transient starts with `uic`. The bootstrapped gate and the hold node have no DC operating point that the solver finds reliably (the slow corner failed every operating-point method), so every state comes from the transient itself. One full cycle runs before the first measured event.
+- TRACK rises 1 us into the run, so hold edges fall at 9 us plus whole 20 us cycles. The multiplexer advances and the ADC window opens 100 ns after a hold edge, and the window closes 6 us after it. Held samples are read at the window's close.
+- Digital pins are driven by kit inverters (`bench_pins` in benches/lib/interface.sp) from a clean supply of their own, which ramps with VDD.
+- CLK is held low except in the exthold bench, because only the extended hold uses the test clock. A running CLK tripled the CPU time of the normal-mode benches.
+- The ADC is a kit 2 pF MIM behind a kit transmission gate of about 1 kOhm (`bench_adc`). VIN comes through 20 kOhm with 0.5 pF at the multiplexer node (`bench_source`). IREF is 100 nA from VDD with 100 MOhm and 1 pF across it, so its power is counted. The test bus carries 10 pF and a 10 MOhm meter, or in the monitor bench a 0.6 V source.
+- The AC benches (stability, noise) hold the switch on through THRU, which gives the hold node a DC level, at VIN of 0.1, 0.3 and 0.5 V for the loop gain.
+
+## Figures
+
+| bench | deck | figures |
+|---|---|---|
+| settle | two 0.4 V channel steps, each kicked by the ADC capacitor, with 40 us holds and the ADC switch closed | settling_us (worse of the two, last exit from 0.4 mV of V(HOLD) plus the final offset), error_6us_mv, overshoot_mv |
+| stability | loop opened by a series source between OUT and FB, 2 pF load, WTA quiescent, forced to either winner, and with the test bus | pm_quiescent_deg, pm_peak_inp_deg, pm_peak_fb_deg, pm_peak_deg (the lower peak), pm_test_bus_deg |
+| sfdr | 128 held samples of 0.3 V plus a 0.2 V sine at 1953.125 Hz | sfdr_db |
+| psrr | 0.3 V in, 20 mV at 1 kHz on VDD, 50 held samples fitted at 1 kHz | psrr_db |
+| droop | 0.5 V and 0.1 V held in turn with VIN at the other level, hold-node slope from 8 to 12 us after the edge scaled to 12 us | droop_mv (worse of the two) |
+| noise | .noise at OUT in track, 1 Hz to 100 MHz, source resistor noiseless, plus kT/C of the hold capacitor measured at the corner | noise_uv, buffer_noise_uv, ktc_noise_uv |
+| power | three cycles of full-scale steps, test bus off | power_uw |
+| monitor | nonslew_ip in TM 01 from a track phase, VIN 0.5 V, bus at 0.6 V, currents averaged 8 to 12 us into the hold | monitor_error_pct (against I(VDDT) minus I(ATB), divided by ten) |
+| exthold | two normal cycles, then TM 10 from a track phase | leakage_mismatch_pct (ATB slope from 8 to 256 us against the hold-node slope from 8 to 12 us of a normal hold, both at 0.5 V held) |
+| offset | TM 11 static for 50 us at 0.3 V, TRACK high and CLK low | offset_mv |
+| function | eight channels (0.1, 0.5, 0.3, 0.45, 0.15, 0.5, 0.1, 0.3 V) in normal mode | error_mv (worst held sample against its channel) |
+| startup | VDD ramped over 10 us with PD high, PD released at 20 us, VIN 0.3 V | wake_us (release to the first held sample that stays within 0.4 mV of the last), powerdown_nw |
+| logic | tb/nonslew_ctrl_tb.sv in Icarus: every decode, normal holds, two extended holds in a row, leaving TM 10 and a reset inside a hold | failures, unknown_outputs |
+
+The noise figure is an estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so the clocked circuit's noise is taken from .noise in track plus kT/C. This counts the switch's share of kT/C twice, which errs on the safe side.
