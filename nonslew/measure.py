@@ -65,6 +65,30 @@ def window(time, value, start, stop):
     return time[inside], value[inside]
 
 
+def falling_crossings(time, value, level):
+    """Instants where value falls through level, by linear interpolation."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    index = np.nonzero((value[:-1] > level) & (value[1:] <= level))[0]
+    share = (value[index] - level) / (value[index] - value[index + 1])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def delays(time, cause, effect, level_cause, level_effect):
+    """Delay from each falling edge of cause to the next falling edge of effect."""
+    causes = falling_crossings(time, cause, level_cause)
+    effects = falling_crossings(time, effect, level_effect)
+    if len(causes) == 0:
+        raise MeasureError("the cause never falls through its level")
+    result = []
+    for instant in causes:
+        later = effects[effects >= instant]
+        if len(later) == 0:
+            raise MeasureError(f"no falling edge follows the one at {instant:g} s")
+        result.append(later[0] - instant)
+    return np.array(result)
+
+
 # SETTLING
 
 def settling_time(time, value, reference, start, band):

@@ -127,6 +127,16 @@ def function():
     errors = np.abs(samples - np.array(FUNCTION_CHANNELS))
     emit("error_mv", measure.worst(errors) * 1e3)
 
+    # TRACK pin to the switch gate, both through mid-supply
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not np.isfinite(vdd):
+        raise measure.MeasureError("SIGNOFF_VDD is not set")
+    time = measure.column(wave, "time")
+    delay = measure.delays(time, measure.column(wave, "v(track)"),
+                           measure.column(wave, "v(xdut.xip.xcore.xswitch.gate)"),
+                           vdd / 2, vdd / 2)
+    emit("switch_delay_ns", measure.worst(delay) * 1e9)
+
 
 def startup():
     wave = table("startup.txt")

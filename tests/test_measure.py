@@ -72,6 +72,25 @@ def test_sample_outside_record():
         measure.sample([0.0, 1.0], [0.0, 1.0], [1.5])
 
 
+# EDGES
+
+def test_delays_follow_each_cause():
+    time = np.linspace(0, 10, 10001)
+    cause = np.where((time % 5) < 2.5, 1.0, 0.0)
+    effect = np.where(((time - 0.3) % 5) < 2.5, 1.0, 0.0)
+    assert measure.delays(time, cause, effect, 0.5, 0.5) == pytest.approx([0.3, 0.3], abs=2e-3)
+    # swapped, the first delay reads the long way round and the last edge has no follower
+    with pytest.raises(MeasureError):
+        measure.delays(time, effect, cause, 0.5, 0.5)
+
+
+def test_delays_without_effect_fail():
+    time = np.linspace(0, 10, 1001)
+    cause = np.where(time < 5, 1.0, 0.0)
+    with pytest.raises(MeasureError):
+        measure.delays(time, cause, np.ones_like(time), 0.5, 0.5)
+
+
 # SETTLING
 
 def exponential_step(tau, start=1e-6, amplitude=0.4, stop=40e-6):

@@ -98,13 +98,22 @@ def test_droop_takes_the_worse_level(run, capsys, worse):
     assert figures(capsys)["droop_mv"] == pytest.approx(10.0 * 12 * US * 1e3, rel=1e-6)
 
 
-def test_function_error(run, capsys):
+def test_function_error_and_delay(run, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     values = np.array(post.FUNCTION_CHANNELS) + 1e-3
     values[4] -= 3.5e-3
     time, wave = held_wave(values)
-    write(run, "function.txt", {"time": time, "v(vout)": wave})
+    edges = post.edges(0, 9)
+    track = np.where(np.any([(time >= edge - 8 * US) & (time < edge) for edge in edges], axis=0),
+                     1.2, 0.0)
+    gate = np.where(np.any([(time >= edge - 8 * US) & (time < edge + 3e-9) for edge in edges],
+                           axis=0), 1.6, 0.0)
+    write(run, "function.txt", {"time": time, "v(vout)": wave, "v(track)": track,
+                                "v(xdut.xip.xcore.xswitch.gate)": gate})
     post.function()
-    assert figures(capsys)["error_mv"] == pytest.approx(2.5, rel=1e-6)
+    printed = figures(capsys)
+    assert printed["error_mv"] == pytest.approx(2.5, rel=1e-6)
+    assert printed["switch_delay_ns"] == pytest.approx(3.0, abs=1.0)
 
 
 def test_startup_finds_the_first_settled_sample(run, capsys):

@@ -25,7 +25,7 @@ Every locked figure comes from one deck in benches/ (or the controller testbench
 | monitor | nonslew_ip in TM 01 from a track phase, VIN 0.5 V, bus at 0.6 V, currents averaged 8 to 12 us into the hold | monitor_error_pct (against I(VDDT) minus I(ATB), divided by ten) |
 | exthold | two normal cycles, then TM 10 from a track phase | leakage_mismatch_pct (ATB slope from 8 to 256 us against the hold-node slope from 8 to 12 us of a normal hold, both at 0.5 V held) |
 | offset | TM 11 static for 50 us at 0.3 V, TRACK high and CLK low | offset_mv |
-| function | eight channels (0.1, 0.5, 0.3, 0.45, 0.15, 0.5, 0.1, 0.3 V) in normal mode | error_mv (worst held sample against its channel) |
+| function | eight channels (0.1, 0.5, 0.3, 0.45, 0.15, 0.5, 0.1, 0.3 V) in normal mode | error_mv (worst held sample against its channel), switch_delay_ns (TRACK pin to the switch gate, both at mid-supply, worst edge) |
 | startup | VDD ramped over 10 us with PD high, PD released at 20 us, VIN 0.3 V | wake_us (release to the first held sample that stays within 0.4 mV of the last), powerdown_nw |
 | logic | tb/nonslew_ctrl_tb.sv in Icarus: every decode, normal holds, two extended holds in a row, leaving TM 10 and a reset inside a hold | failures, unknown_outputs |
 
