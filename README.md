@@ -18,14 +18,14 @@ The datasheet is doc/datasheet.md. The bench conventions are in doc/benches.md, 
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), made by `signoff run signoff/nonslew.toml` inside .ci/run on a clean clone of commit 56fd736. Worst is over the three corners, and over the fixed-seed samples where the row has them.
+Every figure below is from the schematic (no layout is drawn yet), made by `signoff run signoff/nonslew.toml` inside .ci/run on a clean clone of commit 803eb72. Worst is over the three corners, and over the fixed-seed samples where the row has them.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | settling of the 0.4 V step to 0.4 mV | at most 6 us | 3.35 us | typical | met |
 | settling, stretch | at most 3 us | 3.35 us | typical | missed (stretch, gates nothing) |
 | SFDR of held samples | at least 60 dB | 79.7 dB | fast | met |
-| PSRR at 1 kHz | at least 40 dB | 67.7 dB | fast | met |
+| PSRR at 1 kHz | at least 40 dB | 67.8 dB | fast | met |
 | PSRR at 1 kHz, 5 mismatch samples | at least 40 dB | 66.7 dB | typical, sample 2 | met |
 | droop over 12 us, worse of 0.5 and 0.1 V held | at most 0.2 mV | 0.058 mV | fast | met |
 | output noise, .noise estimate plus kT/C | at most 200 uV | 155 uV | typical | met |
@@ -38,7 +38,7 @@ Every figure below is from the schematic (no layout is drawn yet), made by `sign
 | function, worst held-sample error | at most 4 mV | 0.68 mV | fast | met |
 | monitor current against tail/10 | at most 20% | 0.016% | typical | met |
 | monitor current, 10 mismatch samples | at most 20% | 4.7% | typical, sample 9 | met |
-| extended-hold droop against normal-hold leakage, 70 C | at most 30% | 14.6% | typical at 70 C | met |
+| extended-hold droop against normal-hold leakage, 70 C | at most 30% | 14.8% | typical at 70 C | met |
 | untrimmed offset, 30 mismatch samples | reported | -4.39 to 4.13 mV | typical | reported |
 | controller testbench failures | 0 | 0 | RTL | met |
 | controller outputs unknown after reset | 0 | 0 | RTL | met |

@@ -34,7 +34,7 @@ All figures on this page are schematic simulations (sg13_lv devices with junctio
 
 ## Timing
 
-The multiplexer must advance no earlier than 100 ns after the hold edge, and the ADC's acquisition window runs from 100 ns to 6 us after it. The switch opens a few nanoseconds after the TRACK pin falls, through the controller, its kit buffer and the switch's own clock chain. TRACK reaches the switch through gates only, so the sampling instant does not depend on CLK.
+The multiplexer must advance no earlier than 100 ns after the hold edge, and the ADC's acquisition window runs from 100 ns to 6 us after it. The switch gate falls through mid-supply 0.35 to 0.61 ns after the TRACK pin does (over the corners), through the controller, its kit buffer and the switch's own clock chain. TRACK reaches the switch through gates only, so the sampling instant does not depend on CLK.
 
 ## Test modes
 
@@ -49,26 +49,25 @@ Modes 10 and 11 should be entered during a track phase, a full cycle before the 
 
 ## Performance
 
-The specification's rows, with the worst figure over the corners and samples, are in the results table of the README. They come from `signoff run signoff/nonslew.toml` in .ci/run on a clean clone of commit 56fd736, on the schematic. The figures below come from the same run unless another run is named.
+The specification's rows, with the worst figure over the corners and samples, are in the results table of the README. They come from `signoff run signoff/nonslew.toml` in .ci/run on a clean clone of commit 803eb72, on the schematic. The figures below come from the same run.
 
 | figure | typical | slow | fast |
 |---|---|---|---|
 | settling of the ADC kick after a 0.4 V step (us) | 3.35 | 3.21 | 1.93 |
 | SFDR of held samples (dB) | 83.4 | 84.9 | 79.7 |
-| PSRR at 1 kHz (dB) | 68.2 | 68.9 | 67.7 |
+| PSRR at 1 kHz (dB) | 68.1 | 68.9 | 67.8 |
 | phase margin, WTA quiescent (deg) | 81.1 | 82.3 | 80.1 |
 | phase margin, lower WTA peak (deg) | 56.8 | 64.1 | 55.6 |
 | phase margin, test bus on OUT (deg) | 62.6 | 65.9 | 61.6 |
 | function bench, worst held-sample error (mV) | 0.47 | 0.34 | 0.68 |
 | monitor error (%) | 0.016 | 0.006 | 0.007 |
-| extended-hold against normal-hold leakage at 70 C (%) | 14.6 | 1.5 | 1.4 |
+| extended-hold against normal-hold leakage at 70 C (%) | 14.8 | 1.4 | 1.4 |
 | power in power-down, IREF included (nW) | 133 | 114 | 235 |
-| TRACK pin to the switch gate, both at mid-supply (ns) | 1.34 | 1.51 | 1.25 |
+| TRACK pin to the switch gate, both at mid-supply, worst of eight edges (ns) | 0.44 | 0.61 | 0.35 |
 
 The droop (0.058 mV over 12 us) is simulated at fast only, and noise (155 uV) and power (3.24 uW) at typical only, as the specification sets them.
 
 - Power in power-down is dominated by the bench reference, which keeps flowing into IREF (120 nW at 1.2 V).
-- The TRACK-to-gate delay comes from `signoff sim signoff/nonslew.toml function` at each corner (schematic) after that run, worst over the eight hold edges.
 - The untrimmed offset in through mode spans -4.39 to 4.13 mV over 30 fixed-seed samples at typical.
 
 ## Curves
