@@ -16,10 +16,9 @@ build/plots/function_$(CORNER).png: rtl
 # DATASHEET PLOTS
 # doc/plots is written by this target from fresh typical runs
 plots: rtl
-	signoff sim $(CONFIG) function --corner typical --samples 0
+	$(MAKE) CORNER=typical build/plots/function_typical.png
+	cp build/plots/function_typical.png doc/plots/function_typical.png
 	signoff sim $(CONFIG) stability --corner typical --samples 0
-	$(PYTHON) -m nonslew.plot function $(SIM).function/spec/function/typical/function.txt \
-		doc/plots/function_typical.png --title "function bench, schematic, typical"
 	$(PYTHON) -m nonslew.plot loop $(SIM).stability/spec/stability/typical \
 		doc/plots/loop_gain_typical.png --title "loop gain at VIN 0.3 V, schematic, typical"
 

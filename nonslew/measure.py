@@ -165,6 +165,12 @@ def rejection_db(disturbance, response):
 
 # LOOP GAIN
 
+def loop_phase(loop):
+    """Unwrapped phase in degrees, taken near zero at the lowest frequency."""
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    return phase - 360 * round(phase[0] / 360)
+
+
 def phase_margin(frequency, loop_real, loop_imag):
     """Phase margin in degrees of loop gain L at its first unity crossing.
 
@@ -178,8 +184,7 @@ def phase_margin(frequency, loop_real, loop_imag):
     below = np.nonzero(magnitude <= 1)[0]
     if len(below) == 0:
         raise MeasureError("the loop gain never falls to one")
-    phase = np.degrees(np.unwrap(np.angle(loop)))
-    phase -= 360 * round(phase[0] / 360)
+    phase = loop_phase(loop)
     index = below[0]
     share = (math.log(magnitude[index - 1])) / (
         math.log(magnitude[index - 1]) - math.log(magnitude[index]))

@@ -10,6 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from nonslew import measure  # noqa: E402
+from nonslew.post import loop_gain  # noqa: E402
 
 
 def function_plot(result, image, title):
@@ -37,14 +38,10 @@ def loop_plot(folder, image, title, level="0.3"):
     labels = {"quiescent": "WTA quiescent", "inp": "INP-wins peak", "fb": "FB-wins peak",
               "bus": "test bus on"}
     for state, label in labels.items():
-        wave = measure.read_table(Path(folder) / f"loop_{state}_{level}.txt")
-        frequency = measure.column(wave, "frequency")
-        loop = -(measure.column(wave, "re_h") + 1j * measure.column(wave, "im_h"))
+        frequency, loop = loop_gain(measure.read_table(Path(folder) / f"loop_{state}_{level}.txt"))
         magnitude_axes.semilogx(frequency, 20 * np.log10(np.abs(loop)), label=label,
                                 linewidth=0.8)
-        phase = np.degrees(np.unwrap(np.angle(loop)))
-        phase -= 360 * np.round(phase[0] / 360)
-        phase_axes.semilogx(frequency, phase, linewidth=0.8)
+        phase_axes.semilogx(frequency, measure.loop_phase(loop), linewidth=0.8)
     magnitude_axes.axhline(0, color="grey", linewidth=0.5)
     phase_axes.axhline(-180, color="grey", linewidth=0.5)
     magnitude_axes.set_ylabel("loop gain (dB)")

@@ -170,17 +170,19 @@ def exthold():
     emit("leakage_mismatch_pct", abs(extended - normal) / abs(normal) * 100)
 
 
+def loop_gain(wave):
+    """Frequency and loop gain of a stability file, minus the response from FB to OUT."""
+    response = measure.column(wave, "re_h") + 1j * measure.column(wave, "im_h")
+    return measure.column(wave, "frequency"), -response
+
+
 def stability():
     cases = {}
     for state in ("quiescent", "inp", "fb", "bus"):
         for level in ("0.1", "0.3", "0.5"):
-            wave = table(f"loop_{state}_{level}.txt")
-            frequency = measure.column(wave, "frequency")
-            # loop gain is minus the response from FB to OUT
-            real = -measure.column(wave, "re_h")
-            imag = -measure.column(wave, "im_h")
-            cases[state, level] = (measure.phase_margin(frequency, real, imag),
-                                   measure.unity_frequency(frequency, real, imag))
+            frequency, loop = loop_gain(table(f"loop_{state}_{level}.txt"))
+            cases[state, level] = (measure.phase_margin(frequency, loop.real, loop.imag),
+                                   measure.unity_frequency(frequency, loop.real, loop.imag))
     worst = {state: measure.worst([cases[state, level][0] for level in ("0.1", "0.3", "0.5")],
                                   larger_is_worse=False)
              for state in ("quiescent", "inp", "fb", "bus")}
