@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan, and a second review of the plan followed (S1 and S2). The implementation then changed the plan in four places: a second force pin on the buffer, the input pair's wells on VDD, the buffer's currents and compensation, and the controller's TRACK gate. Those changes had the same review (C1 to C5). Each finding that held is listed below with the failing case, its severity, the fix, and the test or run that now covers it. High means a locked row or the function fails, medium a margin under about 20% or a bench that cannot see the fault, low a budget error without a failing row.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, and a second review of the plan followed (S1 and S2). The implementation then changed the plan in four places: a second force pin on the buffer, the input pair's wells on VDD, the buffer's currents and compensation, and the controller's TRACK gate. Those changes had the same review (C1 to C5). Each finding that held is listed below with the failing case, its severity, the fix, and the test or run that now covers it. Figures from a project bench name it. The others are schematic figures from block-level decks run while designing (0.21 V of tail headroom, the I2/I1 of 1.7 during a slew) or hand calculations of the reviews. High means a locked row or the function fails, medium a margin under about 20% or a bench that cannot see the fault, low a budget error without a failing row.
 
 .. list-table::
    :header-rows: 1

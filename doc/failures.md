@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and the fix now in the sources.
+Each entry is a failure met while designing, with its cause and the fix now in the sources. Every figure here is a schematic simulation. Block figures come from block-level decks run while designing, which are not kept in the project. A figure from a project bench names the bench.
 
 ## Switch
 
@@ -42,5 +42,6 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 ## Benches
 
 - **No operating point at the slow corner.** Gmin stepping, source stepping and the transient operating point all failed for the whole IP at ss and 0 C. Supplies now ramp from zero in 0.2 us and every transient starts with `uic`.
+- **A 1 ns ideal delay in the controller path.** d_cosim delays its outputs by 1 ns unless told otherwise, which put about 0.9 ns more than the kit's gates between TRACK and the switch (the function bench read 1.25 to 1.51 ns). The model now sets a 100 ps delay, and the function bench reads 0.35 to 0.61 ns.
 - **Three times the CPU time from the test clock.** A running 1 MHz CLK cost about 45 time points per edge through its driver and bridge. The normal-mode benches hold CLK low.
 - **`$isunknown` in Icarus 13.** It returned true on a fully known vector inside the controller testbench, so every output read as unknown. The testbench uses the reduction-XOR test against `1'bx` instead.
