@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= typical
 SIM := build/signoff/nonslew.sim
 
-.PHONY: all rtl logic plots pytest signoff test sim clean
+.PHONY: all rtl logic gds plots pytest signoff test sim crossings clean
 
 # MAIN JOB
 all: build/plots/function_$(CORNER).png
@@ -37,6 +37,11 @@ logic: build/tb/nonslew_ctrl_tb
 build/tb/nonslew_ctrl_tb: rtl/nonslew_ctrl.sv tb/nonslew_ctrl_tb.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $^
+
+# RANGE CROSSINGS
+# outside CI; rewrites doc/crossings.md
+crossings: rtl
+	$(PYTHON) -m nonslew.crossings
 
 # ONE BENCH WHILE DESIGNING
 # make sim BENCH=settle CORNER=slow

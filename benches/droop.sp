@@ -6,10 +6,7 @@ nonslew droop: 0.5 V and 0.1 V held in turn, the input at the other level
 .include benches/lib/interface.sp
 
 * SUPPLIES
-Vsupply VDDS 0 pwl(0 0 0.2u {vdd})
-Rsupply VDDS VDD 1
-Vdrive VDRV 0 pwl(0 0 0.2u {vdd})
-Xref VDD IREF bench_iref
+Xsupply VDD VDRV IREF bench_supply
 
 * PINS
 Vtrack TRACK_N 0 pulse({vdd} 0 1u 1n 1n 8u 20u)

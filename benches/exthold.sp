@@ -6,10 +6,7 @@ nonslew exthold: normal-hold leakage against the extended hold of TM 10
 .include benches/lib/interface.sp
 
 * SUPPLIES
-Vsupply VDDS 0 pwl(0 0 0.2u {vdd})
-Rsupply VDDS VDD 1
-Vdrive VDRV 0 pwl(0 0 0.2u {vdd})
-Xref VDD IREF bench_iref
+Xsupply VDD VDRV IREF bench_supply
 
 * PINS
 * TM 10 from 83 us, in the track phase before the extended hold edge at 89 us

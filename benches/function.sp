@@ -6,10 +6,7 @@ nonslew function: eight channels through the whole circuit in normal mode
 .include benches/lib/interface.sp
 
 * SUPPLIES
-Vsupply VDDS 0 pwl(0 0 0.2u {vdd})
-Rsupply VDDS VDD 1
-Vdrive VDRV 0 pwl(0 0 0.2u {vdd})
-Xref VDD IREF bench_iref
+Xsupply VDD VDRV IREF bench_supply
 
 * PINS
 Vtrack TRACK_N 0 pulse({vdd} 0 1u 1n 1n 8u 20u)

@@ -6,11 +6,8 @@ nonslew monitor: test-bus copy of the tail current in TM 01
 
 * SUPPLIES
 * VDDT feeds exactly the tail and monitor units, through its own ammeter
-Vsupply VDDS 0 pwl(0 0 0.2u {vdd})
-Rsupply VDDS VDD 1
+Xsupply VDD VDRV IREF bench_supply
 Vtail VDD VDDT 0
-Vdrive VDRV 0 pwl(0 0 0.2u {vdd})
-Xref VDD IREF bench_iref
 
 * PINS
 * TM 01 from 23 us, in the track phase before the measured hold edge at 29 us

@@ -6,10 +6,7 @@ nonslew offset: through mode held static at 0.3 V
 .include benches/lib/interface.sp
 
 * SUPPLIES
-Vsupply VDDS 0 pwl(0 0 0.2u {vdd})
-Rsupply VDDS VDD 1
-Vdrive VDRV 0 pwl(0 0 0.2u {vdd})
-Xref VDD IREF bench_iref
+Xsupply VDD VDRV IREF bench_supply
 
 * PINS
 * TM 11 throughout, with TRACK high and CLK low

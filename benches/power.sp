@@ -7,10 +7,7 @@ nonslew power: three cycles of full-scale channel steps, test bus off
 
 * SUPPLIES
 * IREF is drawn from VDD, so the reference is counted
-Vsupply VDDS 0 pwl(0 0 0.2u {vdd})
-Rsupply VDDS VDD 1
-Vdrive VDRV 0 pwl(0 0 0.2u {vdd})
-Xref VDD IREF bench_iref
+Xsupply VDD VDRV IREF bench_supply
 
 * PINS
 Vtrack TRACK_N 0 pulse({vdd} 0 1u 1n 1n 8u 20u)
@@ -34,9 +31,9 @@ Xdut VDD 0 VIN VOUT ATB IREF TRACK CLK RST_N TM0 TM1 PD nonslew
 Xmeter ATB 0 bench_meter
 
 .control
-save v(vdds) i(vsupply)
+save v(xsupply.vdds) i(v.xsupply.vsupply)
 tran 100n 81u uic
-let supply_power = -v(vdds) * i(vsupply)
+let supply_power = -v(xsupply.vdds) * i(v.xsupply.vsupply)
 meas tran average_power avg supply_power from=21u to=81u
 let power_uw = average_power * 1e6
 print power_uw

@@ -7,11 +7,7 @@ nonslew psrr: 20 mV at 1 kHz on VDD, seen in the held output
 
 * SUPPLIES
 * the pin drivers and the ADC switch run from a clean supply of their own
-Vsupply VDDS RIPPLE pwl(0 0 0.2u {vdd})
-Vripple RIPPLE 0 sin(0 20m 1k)
-Rsupply VDDS VDD 1
-Vdrive VDRV 0 pwl(0 0 0.2u {vdd})
-Xref VDD IREF bench_iref
+Xsupply VDD VDRV IREF bench_supply ripple=20m
 
 * PINS
 Vtrack TRACK_N 0 pulse({vdd} 0 1u 1n 1n 8u 20u)

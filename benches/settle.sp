@@ -6,10 +6,7 @@ nonslew settle: two 0.4 V channel steps, each kicked by the ADC capacitor
 .include benches/lib/interface.sp
 
 * SUPPLIES
-Vsupply VDDS 0 pwl(0 0 0.2u {vdd})
-Rsupply VDDS VDD 1
-Vdrive VDRV 0 pwl(0 0 0.2u {vdd})
-Xref VDD IREF bench_iref
+Xsupply VDD VDRV IREF bench_supply
 
 * PINS
 * cycle 0 tracks 0.1 V, cycle 1 tracks 0.5 V and cycle 2 0.1 V again. The

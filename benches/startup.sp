@@ -7,10 +7,7 @@ nonslew startup: supply ramp in power-down, then release and normal cycles
 
 * SUPPLIES
 * drivers ramp with VDD, so no pin is ever above the supply
-Vsupply VDDS 0 pwl(0 0 10u {vdd})
-Rsupply VDDS VDD 1
-Vdrive VDRV 0 pwl(0 0 10u {vdd})
-Xref VDD IREF bench_iref
+Xsupply VDD VDRV IREF bench_supply ramp=10u
 
 * PINS
 * PD released at 20 us, reset released at 15 us
@@ -37,9 +34,9 @@ Xmeter ATB 0 bench_meter
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(vdds) i(vsupply)
+save v(vout) v(xsupply.vdds) i(v.xsupply.vsupply)
 tran 100n 136u uic
-let supply_power = -v(vdds) * i(vsupply)
+let supply_power = -v(xsupply.vdds) * i(v.xsupply.vsupply)
 meas tran down_power avg supply_power from=12u to=19u
 let powerdown_nw = down_power * 1e9
 print powerdown_nw

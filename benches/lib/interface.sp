@@ -41,3 +41,15 @@ Xmode0 TM0 TM0_N VDRV VSS sg13g2_inv_1
 Xmode1 TM1 TM1_N VDRV VSS sg13g2_inv_1
 Xpower PD PD_N VDRV VSS sg13g2_inv_1
 .ends bench_pins
+
+* SUPPLIES
+* VDD through 1 Ohm, the pin drivers' own supply and the reference, all ramped
+* from zero so every transient starts from a defined state (uic). A ripple
+* amplitude puts a 1 kHz sine in series with VDD only.
+.subckt bench_supply VDD VDRV IREF ramp=0.2u ripple=0
+Vsupply VDDS RIPPLE pwl(0 0 {ramp} {vdd})
+Vripple RIPPLE 0 sin(0 {ripple} 1k)
+Rsupply VDDS VDD 1
+Vdrive VDRV 0 pwl(0 0 {ramp} {vdd})
+Xref VDD IREF bench_iref
+.ends bench_supply
