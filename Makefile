@@ -21,6 +21,14 @@ plots: rtl
 	signoff sim $(CONFIG) stability --corner typical --samples 0
 	$(PYTHON) -m nonslew.plot loop $(SIM).stability/spec/stability/typical \
 		doc/plots/loop_gain_typical.png --title "loop gain at VIN 0.3 V, schematic, typical"
+	$(MAKE) gds
+	$(PYTHON) layout/plot.py build/gds/nonslew_core.gds doc/plots/core_layout.png \
+		--title "nonslew_core as drawn"
+
+# CORE LAYOUT
+# always redrawn, because a planted layout fault patches the script in a copy
+gds:
+	$(PYTHON) layout/nonslew_core.py
 
 # CONTROLLER
 rtl: build/rtl/nonslew_ctrl.vvp
@@ -52,8 +60,10 @@ sim: rtl
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
-	signoff run $(CONFIG)
+# both configurations run even when the first fails
+signoff: rtl gds
+	status=0; signoff run signoff/core.toml || status=$$?; \
+	signoff run $(CONFIG) || status=$$?; exit $$status
 
 test: pytest signoff
 

@@ -1,6 +1,9 @@
 nonslew stability: loop gain at the OUT-FB joint into the ADC load
 
 .include blocks/nonslew_core.sp
+.include blocks/nonslew_bias.sp
+.include blocks/nonslew_testmux.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include benches/lib/interface.sp
 
 * SUPPLIES

@@ -1,0 +1,122 @@
+import math
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+ACTIV = (1, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+METALS = {"metal1": (8, 0), "metal2": (10, 0), "metal3": (30, 0), "metal4": (50, 0),
+          "metal5": (67, 0)}
+TOPMETAL2 = (134, 0)
+
+LU_B_REACH = 20.0               # um from any N+ outside a well to a substrate tie
+DISK_POINTS = 256               # circumscribed, so a point at exactly the reach still passes
+
+# name: (layers, wider than, run above, space), in um
+WIDE_SPACE = {
+    "m1": (["metal1"], 0.3, 1.0, 0.22),
+    "mx": (["metal2", "metal3", "metal4", "metal5"], 0.39, 1.0, 0.24),
+    "10um": (list(METALS), 10.0, 10.0, 0.6),
+    "tm2": ([TOPMETAL2], 5.0, 50.0, 5.0),
+}
+
+
+def load(path, name=None):
+    """The flattened top cell, or exit with a message."""
+    if not Path(path).is_file():
+        sys.exit(f"rules: no file {path}")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        sys.exit(f"rules: cannot read {path}: {error}")
+    if name is None:
+        tops = layout.top_cells()
+        if len(tops) != 1:
+            sys.exit(f"rules: {path} has {len(tops)} top cells, name one")
+        cell = tops[0]
+    else:
+        cell = layout.cell(name)
+        if cell is None:
+            sys.exit(f"rules: {path} has no cell {name}")
+    cell.flatten(True)
+    return layout, cell
+
+
+def region(layout, cell, layer):
+    layer = METALS.get(layer, layer)
+    return db.Region(cell.shapes(layout.layer(*layer))).merged()
+
+
+def disk(radius):
+    """A polygon around a circle of this radius in database units."""
+    outer = radius / math.cos(math.pi / DISK_POINTS)
+    return db.Polygon([db.Point(round(outer * math.cos(2 * math.pi * k / DISK_POINTS)),
+                                round(outer * math.sin(2 * math.pi * k / DISK_POINTS)))
+                       for k in range(DISK_POINTS)])
+
+
+def latchup(layout, cell):
+    """LU.b violating N+ areas and the largest distance from N+ to a tie, in um."""
+    activ, psd, nwell = (region(layout, cell, layer) for layer in (ACTIV, PSD, NWELL))
+    nplus = activ - psd - nwell
+    ties = (activ & psd) - nwell
+    if nplus.is_empty():
+        return 0, 0.0
+    if ties.is_empty():
+        return nplus.count(), math.inf
+
+    def beyond(reach):
+        return nplus - ties.minkowski_sum(disk(reach / layout.dbu))
+
+    violations = nplus.interacting(beyond(LU_B_REACH)).count()
+
+    # BISECT THE WORST DISTANCE
+    box = (nplus + ties).bbox()
+    low, high = 0.0, math.hypot(box.width(), box.height()) * layout.dbu
+    while high - low > layout.dbu:
+        middle = (low + high) / 2
+        if beyond(middle).is_empty():
+            high = middle
+        else:
+            low = middle
+    return violations, high
+
+
+def wide_space(layout, cell, layers, wide, run, space):
+    """Separate places where a part wider than wide is closer than space over a run above run."""
+    half = round(wide / 2 / layout.dbu)
+    markers = db.Region()
+    for layer in layers:
+        metal = region(layout, cell, layer)
+        wide_parts = metal.sized(-half).sized(half)
+        # Shielding is off because the wide parts overlap the metal they came from,
+        # and with it on a wide part hides its own edges from its wide neighbours.
+        pairs = metal.separation_check(wide_parts, round(space / layout.dbu), False,
+                                       db.Metrics.Projection, None,
+                                       round(run / layout.dbu) + 1, None, False)
+        markers += pairs.polygons()
+    return markers.merged().count()
+
+
+def main():
+    if len(sys.argv) not in (2, 3):
+        sys.exit("usage: rules.py GDS [CELL]")
+    layout, cell = load(*sys.argv[1:])
+
+    violations, worst = latchup(layout, cell)
+    print(f"lu_b_violations = {violations}")
+    print(f"lu_b_worst_um = {worst:.3f}")
+
+    total = 0
+    for name, rule in WIDE_SPACE.items():
+        count = wide_space(layout, cell, *rule)
+        total += count
+        print(f"wide_space_{name}_violations = {count}")
+    print(f"wide_space_violations = {total}")
+
+
+if __name__ == "__main__":
+    main()
