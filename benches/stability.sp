@@ -1,5 +1,8 @@
 nonslew stability: loop gain at the OUT-FB joint into the ADC load
 
+* The core's own sign-off lists the core alone, so the bias, the test mux and
+* the kit's cells come from these files there. The whole circuit's sign-off
+* lists them, and its copies replace these.
 .include blocks/nonslew_core.sp
 .include blocks/nonslew_bias.sp
 .include blocks/nonslew_testmux.sp

@@ -206,8 +206,4 @@ XODB WINDOWNB PDB VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 XOS STAGE1 PD VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 XOO OUT PD VSS VSS sg13_lv_nmos w=1u l=0.5u
 
-* WIRE LOADS
-XWL1 OUT VSS cparasitic c=10f
-XWL2 STAGE1 VSS cparasitic c=5f
-
 .ends nonslew_buffer

@@ -72,8 +72,4 @@ XOUTER VIN GATE MID VSS sg13_lv_nmos w=2u l=0.13u $ most of the on-conductance
 XINNER MID GATE HOLD VSS sg13_lv_nmos w=0.5u l=0.13u
 XGUARD MID hold5 GUARD VSS sg13_lv_nmos w=0.3u l=0.13u $ carries only the outer device's leakage
 
-* WIRE LOADS
-XWHOLD HOLD VSS cparasitic c=10f
-XWGATE GATE VSS cparasitic c=5f
-
 .ends nonslew_switch

@@ -1,0 +1,464 @@
+import math
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+import gdstk
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import kit  # noqa: E402
+
+# DEVICES
+# name: (pcell, total width, length, fingers), sizes in um
+UNITS = {
+    "buf_pair": ("pmos", 4, 1, 1),
+    "buf_tail": ("pmos", 2, 4, 1),
+    "buf_mirror": ("nmos", 2.5, 2, 1),
+    "buf_pullup": ("pmos", 30, 2, 15),
+    "buf_pullup_diode": ("pmos", 2, 2, 1),
+    "buf_wta_five": ("pmos", 5, 2, 5),
+    "buf_wta_four": ("pmos", 4, 2, 4),
+    "buf_wta_one": ("pmos", 1, 2, 1),
+    "buf_sense": ("pmos", 0.8, 1, 1),
+    "buf_boost": ("pmos", 2, 0.5, 1),
+    "buf_plogic": ("pmos", 0.5, 0.5, 1),
+    "buf_comparator": ("nmos", 4.5, 2, 9),
+    "buf_comparator_one": ("nmos", 0.5, 2, 1),
+    "buf_limit_tail": ("nmos", 15, 2, 30),
+    "buf_limit_pull": ("nmos", 7.5, 2, 15),
+    "buf_inverter": ("nmos", 1, 1, 1),
+    "buf_force": ("nmos", 0.3, 1, 1),
+    "buf_nlogic": ("nmos", 0.5, 0.5, 1),
+    "buf_discharge": ("nmos", 1, 0.5, 1),
+}
+PASSIVES = {
+    "buf_cc": ("cmim", {"w": "31.6u", "l": "31.6u"}),
+    "buf_kc": ("cmim", {"w": "12u", "l": "12u"}),
+    "buf_rz": ("rppd", {"w": "0.5u", "l": "60u", "b": "0"}),
+}
+
+# TRACKS
+PITCH = 0.62        # Metal2 track pitch
+FIRST = 0.80        # active edge to the first source/drain track
+FIRST_GATE = 1.00   # far active edge to the first gate track
+CONTACT_Y = 0.40    # far active edge to the gate contacts
+RAIL_GAP = 0.55     # outer track to the tap strip
+STUB = 0.16
+RISER = 0.30        # Metal3 width
+SPAN = 0.38         # via pad
+
+
+def strip_x(length, index):
+    return 0.15 + index * (length + 0.38)
+
+
+def gate_x(length, index):
+    return 0.34 + length / 2 + index * (length + 0.38)
+
+
+def extent(name):
+    _, _, length, fingers = UNITS[name]
+    return 0.3 + fingers * (length + 0.38)
+
+
+class Block:
+    """The cell, its device placements and its Metal2 tracks and Metal3 risers by net."""
+
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+        self.placements = []
+        self.table = {name: (pcell, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": ng})
+                      for name, (pcell, w, l, ng) in UNITS.items()}
+        self.table.update(PASSIVES)
+        self.points = defaultdict(set)      # track y: {(net, x)}
+        self.verticals = []                 # (net, x, y0, y1)
+        self.ports = {}
+
+    def place(self, name, x, y, flip=False, rotation=0):
+        self.placements.append((name, x, y, flip, rotation))
+
+    def tap(self, kind, length):
+        length = round(length, 2)
+        name = f"buf_{kind}_{round(length * 100)}"
+        self.table[name] = (kind, {"w": f"{length:g}u", "l": "1u"})
+        return name
+
+    def rect(self, layer, x0, y0, x1, y1):
+        kit.rect(self.cell, layer, x0, y0, x1, y1)
+
+    def wire(self, layer, points, width=None):
+        kit.wire(self.cell, layer, points, width)
+
+    def via(self, x, y, bottom, top):
+        kit.via(self.cell, x, y, bottom, top)
+
+    def track(self, net, x, y):
+        self.points[round(y, 3)].add((net, round(x, 3)))
+
+    def riser(self, net, x, pins):
+        """Metal3 at x through its pins, each (y, metal): metal 1 for a tap strip or pad, 2 for a track."""
+        ys = [y for y, _ in pins]
+        self.wire(kit.METAL3, [(x, min(ys)), (x, max(ys))], RISER)
+        for y, metal in pins:
+            self.via(x, y, metal, 3)
+            if metal == 2:
+                self.track(net, x, y)
+        self.verticals.append((net, x, min(ys), max(ys)))
+
+    def port(self, name, x, y, layer, labels):
+        self.ports[name] = (x, y, layer)
+        if labels:
+            kit.label(self.cell, name, x, y, layer)
+
+    def finish(self):
+        self.draw_tracks()
+        self.check_risers()
+        cells = kit.devices(self.table)
+        for name, x, y, flip, rotation in self.placements:
+            kit.place(self.cell, cells[name], x, y, rotation, flip)
+
+    def draw_tracks(self):
+        """Each net's track runs between its outermost points. Two nets may share a y where they do not meet."""
+        for y, points in self.points.items():
+            spans = {}
+            for net, x in points:
+                low, high = spans.get(net, (x, x))
+                spans[net] = (min(low, x), max(high, x))
+            ordered = sorted(spans.items(), key=lambda item: item[1][0])
+            for (net, (_, high)), (other, (low, _)) in zip(ordered, ordered[1:]):
+                if low - high < SPAN + 0.25:
+                    raise ValueError(f"tracks {net} and {other} meet at y {y}")
+            for net, (low, high) in ordered:
+                self.wire(kit.METAL2, [(low, y), (high, y)], SPAN)
+
+    def check_risers(self):
+        for index, (net, x, y0, y1) in enumerate(self.verticals):
+            for other, u, v0, v1 in self.verticals[index + 1:]:
+                if net != other and abs(x - u) < SPAN + 0.22 and y0 < v1 + 0.6 and v0 < y1 + 0.6:
+                    raise ValueError(f"risers {net} and {other} meet at x {x}")
+
+
+class Row:
+    """Devices on one baseline, placed left to right.
+
+    The source and drain strips run in Metal1 to tracks on one side or to the tap strip beyond them, and the
+    gates to tracks on the other side. y is the active edge on the strip side, and a flipped row has its
+    strips above the devices.
+    """
+
+    def __init__(self, block, y, height, strips=(), gates=(), flip=False, rail=None, x=0.0):
+        self.block, self.y, self.height, self.flip = block, y, height, flip
+        self.direction = -1 if flip else 1
+        self.x = self.start = x
+        self.gap = 0.0
+        self.tracks = {}
+        for index, group in enumerate(strips):
+            for net in group.split():
+                self.tracks["strip", net] = self.at(-FIRST - index * PITCH)
+        for index, group in enumerate(gates):
+            for net in group.split():
+                self.tracks["gate", net] = self.at(height + FIRST_GATE + index * PITCH)
+        self.outer = -FIRST - (len(strips) - 1) * PITCH
+        self.kind, self.rail_net = rail
+        self.rail_y = self.at(self.outer - RAIL_GAP - 0.5)
+
+    def at(self, offset):
+        return self.y + self.direction * offset
+
+    def strip(self, net):
+        return (self.tracks["strip", net], 2)
+
+    def gate(self, net):
+        return (self.tracks["gate", net], 2)
+
+    def rail(self):
+        return (self.rail_y, 1)
+
+    def close(self, begin=None, end=None):
+        """The tap strip along the devices placed so far, and for PMOS their NWell and pSD."""
+        first, last = self.start, self.x - self.gap
+        x0 = first - 0.3 if begin is None else begin
+        x1 = last + 0.3 if end is None else end
+        near = self.outer - RAIL_GAP
+        self.block.place(self.block.tap(self.kind, x1 - x0), x0, self.at(near if self.flip else near - 1.0))
+        if self.kind == "ntap1":
+            ys = [self.at(near - 1.24), self.at(self.height + 0.31)]
+            self.block.rect(kit.NWELL, x0 - 0.24, min(ys), x1 + 0.24, max(ys))
+            # The PCells' own pSD leaves 0.24 um gaps between neighbours, under the 0.31 um pSD space.
+            self.block.rect(kit.PSD, first - 0.18, self.at(-0.3), last + 0.18, self.at(self.height + 0.3))
+
+    def device(self, name, strips, gate=None, tie=(), gap=0.6):
+        """One device at the cursor, with its strips and gate wired. tie joins those strips to the gate."""
+        _, width, length, fingers = UNITS[name]
+        block, x, finger = self.block, self.x, width / fingers
+        block.place(name, x, self.y, self.flip)
+
+        # SOURCES AND DRAINS
+        for index, net in enumerate(strips):
+            if net is None:
+                continue
+            x_strip = x + strip_x(length, index)
+            if net == self.rail_net:
+                block.wire(kit.METAL1, [(x_strip, self.y), (x_strip, self.rail_y)], STUB)
+                continue
+            end = self.tracks["strip", net]
+            block.wire(kit.METAL1, [(x_strip, self.y), (x_strip, end)], STUB)
+            block.via(x_strip, end, 1, 2)
+            block.track(net, x_strip, end)
+
+        # GATE
+        if gate is None and not tie:
+            raise ValueError(f"{name} at x {x} has a floating gate")
+        first, last = x + gate_x(length, 0), x + gate_x(length, fingers - 1)
+        y_contact = self.at(finger + CONTACT_Y)
+        for index in range(fingers):
+            x_gate = x + gate_x(length, index)
+            block.rect(kit.GATPOLY, x_gate - length / 2, self.at(finger),
+                       x_gate + length / 2, self.at(finger + 0.55))
+            kit.poly_contact(block.cell, x_gate, y_contact)
+        if fingers > 1:
+            block.rect(kit.GATPOLY, first, self.at(finger + 0.25), last, self.at(finger + 0.55))
+            block.rect(kit.METAL1, first - 0.155, self.at(finger + 0.245), last + 0.155, self.at(finger + 0.555))
+        for index in tie:
+            x_strip = x + strip_x(length, index)
+            nearest = min(range(fingers), key=lambda one: abs(gate_x(length, one) - strip_x(length, index)))
+            block.rect(kit.METAL1, x_strip - 0.08, self.at(finger), x_strip + 0.08, self.at(finger + 0.555))
+            block.rect(kit.METAL1, x_strip, self.at(finger + 0.245), x + gate_x(length, nearest),
+                       self.at(finger + 0.555))
+        if gate is not None:
+            end = self.tracks["gate", gate]
+            block.wire(kit.METAL1, [(first, y_contact), (first, end)], STUB)
+            block.via(first, end, 1, 2)
+            block.track(gate, first, end)
+
+        self.x, self.gap = x + extent(name) + gap, gap
+
+
+def draw(labels=True):
+    block = Block("nonslew_buffer")
+    left = 6.6          # row start, right of the risers that leave at the left and bottom edges
+
+    # ROW BASELINES
+    control_y = 3.31
+    limiter_y = control_y + 12.4
+    comparator_y = limiter_y + 7.9
+    sense_y = comparator_y + 11.2
+    pullup_y = sense_y + 8.6
+    second_y = pullup_y + 6.8
+    pair_y = second_y + 9.2
+    tail_y = pair_y + 10.0
+    rz_y = tail_y + 4.0
+
+    # TAIL UNITS
+    tail = Row(block, tail_y, 2, strips=["TAIL", "MONITOR"], gates=["IBT"], rail=("ntap1", "VDDT"), x=left)
+    for index in range(11):
+        tail.device("buf_tail", ["VDDT", "MONITOR" if index == 5 else "TAIL"], "IBT")
+    tail.close(begin=3.7)
+
+    # INPUT PAIR
+    # ABBAABBAAB leaves the two centroids 0.2 units apart, the closest that five and five allow in one row.
+    # The dummies have every terminal on VDD, so LVS drops them.
+    pair = Row(block, pair_y, 4, strips=["TAIL", "STAGE1", "MIRROR", "MONITOR IMON"],
+               gates=["INP", "FB", "IBT OUT"], rail=("ntap1", "VDD"), x=left)
+    for _ in range(2):
+        pair.device("buf_tail", ["VDD", None], "IBT", tie=[1])
+    pair.device("buf_pair", ["VDD", "VDD"], tie=[0])
+    for side in "ABBAABBAAB":
+        if side == "A":
+            pair.device("buf_pair", ["TAIL", "STAGE1"], "INP")
+        else:
+            pair.device("buf_pair", ["TAIL", "MIRROR"], "FB")
+    pair.device("buf_pair", ["VDD", "VDD"], tie=[0])
+    pair.device("buf_pair", ["MONITOR", "IMON"], "OUT")
+    pair.close(begin=4.4)
+
+    # MIRROR LOAD AND SECOND STAGE
+    # The PD devices sit at the left end, so that PD runs nowhere near the STAGE1 gate track.
+    second = Row(block, second_y, 2.5, strips=["OUT", "STAGE1"], gates=["MIRROR PD", "STAGE1"],
+                 rail=("ptap1", "VSS"), x=left)
+    second.device("buf_nlogic", ["VSS", "STAGE1"], "PD")
+    second.device("buf_discharge", ["VSS", "OUT"], "PD")
+    for index in range(14):
+        if index == 6:
+            second.device("buf_mirror", ["VSS", None], "MIRROR", tie=[1])
+        elif index == 7:
+            second.device("buf_mirror", ["VSS", "STAGE1"], "MIRROR")
+        else:
+            second.device("buf_mirror", ["VSS", "OUT"], "STAGE1")
+    second.close(begin=5.1)
+
+    # PULL-UP
+    pullup = Row(block, pullup_y, 2, strips=["OUT"], gates=["IB2"], flip=True, rail=("ntap1", "VDD"), x=left)
+    pullup.device("buf_pullup_diode", ["VDD", None], "IB2", tie=[1])
+    for _ in range(2):
+        pullup.device("buf_pullup", ["VDD", "OUT"] * 8, "IB2")
+    pullup.close(begin=4.4)
+
+    # WTA SENSE PAIR AND BIAS MIRRORS
+    # Two wells share the baseline and the tracks. The nBuLay of their tap strips must stay 3.2 um apart (NBL.c).
+    sense_strips = ["SENSEINP WTAIL PEAKREF", "WINDOWN WINUPB", "WINUP WINDOWNB", "SENSEFB", "IBT", "LIMTAIL",
+                    "IB2 LIMPULL"]
+    sense_gates = ["INP IBW", "FB IBPK", "WINUPB", "WINDOWNB"]
+    sense = Row(block, sense_y, 2, strips=sense_strips, gates=sense_gates, rail=("ntap1", "WTAIL"), x=left)
+    sense.device("buf_sense", ["WTAIL", "SENSEINP"], "INP")
+    for _ in range(3):
+        sense.device("buf_sense", ["WTAIL", "WINDOWN"], "INP")
+    for _ in range(3):
+        sense.device("buf_sense", ["WTAIL", "WINUP"], "FB")
+    sense.device("buf_sense", ["WTAIL", "SENSEFB"], "FB")
+    sense.close()
+    bias = Row(block, sense_y, 2, strips=sense_strips, gates=sense_gates, rail=("ntap1", "VDD"), x=29.0)
+    bias.device("buf_wta_five", ["VDD", "WTAIL"] * 3, "IBW")
+    bias.device("buf_wta_five", ["VDD", None] * 3, "IBW", tie=[1, 3, 5])
+    bias.device("buf_wta_four", ["VDD", "WINUPB", "VDD", "WINUPB", "VDD"], "IBW")
+    bias.device("buf_wta_four", ["VDD", "WINDOWNB", "VDD", "WINDOWNB", "VDD"], "IBW")
+    bias.device("buf_wta_five", ["VDD", None] * 3, "IBPK", tie=[1, 3, 5])
+    bias.device("buf_wta_one", ["VDD", "PEAKREF"], "IBPK")
+    bias.device("buf_boost", ["IBT", "LIMTAIL"], "WINUPB")
+    bias.device("buf_boost", ["IBT", "LIMTAIL"], "WINDOWNB")
+    bias.device("buf_boost", ["IB2", "LIMPULL"], "WINUPB")
+    bias.close()
+
+    # WTA COMPARATORS
+    comparator = Row(block, comparator_y, 1,
+                     strips=["WINUP SENSEFB WINUPB", "SENSEINP WINDOWNB LIMPULL", "WINDOWN"],
+                     gates=["SENSEINP SENSEFB", "WINUP", "WINDOWN", "PEAKREF"], flip=True,
+                     rail=("ptap1", "VSS"), x=left)
+    comparator.device("buf_comparator", ["VSS", "WINUP"] * 5, "SENSEINP")
+    comparator.device("buf_comparator_one", ["VSS", "SENSEINP"], "SENSEINP", tie=[1])
+    comparator.device("buf_comparator_one", ["VSS", "SENSEFB"], "SENSEFB", tie=[1])
+    comparator.device("buf_comparator", ["VSS", "WINDOWN"] * 5, "SENSEFB")
+    comparator.device("buf_inverter", ["VSS", "WINUPB"], "WINUP")
+    comparator.device("buf_inverter", ["VSS", "WINDOWNB"], "WINDOWN")
+    comparator.device("buf_comparator_one", ["VSS", None], "PEAKREF", tie=[1])
+    comparator.device("buf_limit_pull", ["VSS", "LIMPULL"] * 8, "PEAKREF")
+    comparator.close(begin=5.1)
+
+    # LIMITER AND NMOS CONTROL
+    limiter = Row(block, limiter_y, 0.5, strips=["VDD LIMTAIL", "WINUP", "WINDOWN", "WENB PDB", "PEAKREF"],
+                  gates=["PEAKREF WFORCE", "WFORCEFB WEN", "WENB", "PD"], rail=("ptap1", "VSS"), x=left)
+    limiter.device("buf_force", ["VDD", "WINUP"], "WFORCE")
+    limiter.device("buf_force", ["VDD", "WINDOWN"], "WFORCEFB")
+    limiter.device("buf_nlogic", ["VSS", "WINUP"], "WENB")
+    limiter.device("buf_nlogic", ["VSS", "WINDOWN"], "WENB")
+    limiter.device("buf_nlogic", ["VSS", "WENB"], "WEN")
+    limiter.device("buf_nlogic", ["VSS", "PDB"], "PD")
+    limiter.device("buf_nlogic", ["VSS", "PEAKREF"], "PD")
+    limiter.device("buf_nlogic", ["VSS", "WINUP"], "PD")
+    limiter.device("buf_nlogic", ["VSS", "WINDOWN"], "PD")
+    limiter.device("buf_limit_tail", ["VSS", "LIMTAIL"] * 15 + ["VSS"], "PEAKREF")
+    limiter.close(begin=5.1, end=110.0)
+
+    # PMOS CONTROL
+    control = Row(block, control_y, 0.5, strips=["IBW", "WINUPB", "WINDOWNB", "IBT IBPK", "IB2", "WENB", "PDB"],
+                  gates=["WEN PDB", "PD"], flip=True, rail=("ntap1", "VDD"), x=left)
+    for drain in ("IBW", "WINUPB", "WINDOWNB", "WENB"):
+        control.device("buf_plogic", ["VDD", drain], "WEN")
+    control.device("buf_plogic", ["VDD", "PDB"], "PD")
+    for drain in ("IBT", "IB2", "IBW", "IBPK", "WINUPB", "WINDOWNB"):
+        control.device("buf_plogic", ["VDD", drain], "PDB")
+    control.close(begin=4.4)
+
+    # COMPENSATION
+    # Rz is turned to lie along x. Its contact pads then sit 0.28 um beyond each end of the 60 um body.
+    # Each top plate leaves through a TopMetal1 strap to a Metal5 island beside its bottom plate.
+    rz_x, rz_mid = 80.0, rz_y + 0.25
+    block.place("buf_rz", rz_x, rz_y, rotation=math.pi / 2)
+    block.wire(kit.METAL1, [(19.0, rz_mid), (rz_x - 60.28, rz_mid)], 0.3)
+    block.wire(kit.METAL1, [(rz_x + 0.28, rz_mid), (80.9, rz_mid)], 0.3)
+    block.via(80.9, rz_mid, 1, 5)
+    block.rect(kit.METAL5, 80.6, rz_mid - 0.7, 82.4, rz_mid + 0.7)
+    block.rect(kit.TOPVIA1, 81.64, rz_mid - 0.21, 82.06, rz_mid + 0.21)
+    cc_x, cc_y = 84.5, rz_y + 2.0 - 31.6
+    block.place("buf_cc", cc_x, cc_y)
+    block.rect(kit.TOPMETAL1, 81.03, rz_mid - 0.82, cc_x + 1.0, rz_mid + 0.82)
+    out_y = second.tracks["strip", "OUT"]
+    block.via(83.2, out_y, 2, 5)
+    block.track("OUT", 83.2, out_y)
+    block.rect(kit.METAL5, 83.0, out_y - 0.5, cc_x, out_y + 0.5)
+
+    # PEAK REFERENCE CAPACITOR
+    kc_x, kc_y = 103.5, limiter.rail_y + 1.6
+    block.place("buf_kc", kc_x, kc_y)
+    peak_y = comparator.tracks["gate", "PEAKREF"]
+    block.via(100.9, peak_y, 2, 5)
+    block.track("PEAKREF", 100.9, peak_y)
+    block.rect(kit.METAL5, 100.6, peak_y - 0.7, 102.2, peak_y + 0.7)
+    block.rect(kit.TOPVIA1, 101.39, peak_y - 0.21, 101.81, peak_y + 0.21)
+    block.rect(kit.TOPMETAL1, 100.78, peak_y - 0.82, kc_x + 1.0, peak_y + 0.82)
+    block.via(104.5, limiter.rail_y, 1, 5)
+    block.rect(kit.METAL5, 104.2, limiter.rail_y - 0.3, 104.8, kc_y)
+
+    # RISERS TO THE EDGES
+    # The supply tap strips reach into the left margin, where the supply risers land on them.
+    bottom = 0.19
+    block.riser("INP", 0.6, [pair.gate("INP"), sense.gate("INP")])
+    block.riser("FB", 1.3, [pair.gate("FB"), sense.gate("FB")])
+    block.riser("IBT", 2.0, [tail.gate("IBT"), pair.gate("IBT"), sense.strip("IBT"), control.strip("IBT"),
+                             (bottom, 2)])
+    block.riser("IB2", 2.7, [pullup.gate("IB2"), sense.strip("IB2"), control.strip("IB2"), (bottom, 2)])
+    block.riser("PD", 3.4, [second.gate("PD"), limiter.gate("PD"), control.gate("PD"), (bottom, 2)])
+    block.riser("VDDT", 4.1, [tail.rail(), (bottom, 2)])
+    block.riser("VDD", 4.8, [pair.rail(), pullup.rail(), limiter.strip("VDD"), control.rail(), (bottom, 2)])
+    block.riser("VSS", 5.5, [second.rail(), comparator.rail(), limiter.rail(), (bottom, 2)])
+    block.riser("WFORCE", 7.44, [limiter.gate("WFORCE"), (bottom, 2)])
+    block.riser("WFORCEFB", 9.72, [limiter.gate("WFORCEFB"), (bottom, 2)])
+    block.riser("WEN", 14.0, [limiter.gate("WEN"), control.gate("WEN"), (bottom, 2)])
+    block.riser("IBPK", 25.3, [bias.gate("IBPK"), control.strip("IBPK"), (bottom, 2)])
+    block.riser("IBW", 26.0, [bias.gate("IBW"), control.strip("IBW"), (bottom, 2)])
+    block.riser("IMON", 47.7, [pair.strip("IMON"), (bottom, 2)])
+
+    # AMPLIFIER RISERS
+    block.riser("STAGE1", 19.0, [(rz_mid, 1), pair.strip("STAGE1"), second.gate("STAGE1"), second.strip("STAGE1")])
+    for x in (24.3, 34.2):
+        block.riser("TAIL", x, [tail.strip("TAIL"), pair.strip("TAIL")])
+    block.riser("MONITOR", 43.3, [tail.strip("MONITOR"), pair.strip("MONITOR")])
+    block.riser("MIRROR", 31.0, [pair.strip("MIRROR"), second.gate("MIRROR")])
+    block.riser("OUT", 47.0, [pair.gate("OUT"), second.strip("OUT"), pullup.strip("OUT")])
+    block.riser("OUT", 70.0, [second.strip("OUT"), pullup.strip("OUT")])
+    block.riser("VDD", 29.5, [pullup.rail(), bias.rail()])
+
+    # WTA RISERS
+    block.riser("SENSEINP", 8.8, [sense.strip("SENSEINP"), comparator.strip("SENSEINP")])
+    block.riser("WINDOWN", 12.0, [sense.strip("WINDOWN"), comparator.strip("WINDOWN"), comparator.gate("WINDOWN"),
+                                  limiter.strip("WINDOWN")])
+    block.riser("WINUP", 20.5, [sense.strip("WINUP"), comparator.strip("WINUP"), comparator.gate("WINUP"),
+                                limiter.strip("WINUP")])
+    block.riser("WTAIL", 23.9, [sense.strip("WTAIL"), sense.rail()])
+    block.riser("SENSEFB", 33.5, [sense.strip("SENSEFB"), comparator.strip("SENSEFB")])
+    block.riser("WINUPB", 59.9, [bias.strip("WINUPB"), bias.gate("WINUPB"), comparator.strip("WINUPB"),
+                                 control.strip("WINUPB")])
+    block.riser("WINDOWNB", 66.5, [bias.strip("WINDOWNB"), bias.gate("WINDOWNB"), comparator.strip("WINDOWNB"),
+                                   control.strip("WINDOWNB")])
+    block.riser("PEAKREF", 90.5, [bias.strip("PEAKREF"), comparator.gate("PEAKREF"), limiter.gate("PEAKREF"),
+                                  limiter.strip("PEAKREF")])
+    block.riser("LIMTAIL", 93.4, [bias.strip("LIMTAIL"), limiter.strip("LIMTAIL")])
+    block.riser("LIMPULL", 97.0, [bias.strip("LIMPULL"), comparator.strip("LIMPULL")])
+    block.riser("WENB", 15.1, [limiter.gate("WENB"), limiter.strip("WENB"), control.strip("WENB")])
+    block.riser("PDB", 18.1, [limiter.strip("PDB"), control.strip("PDB"), control.gate("PDB")])
+
+    # PORTS
+    for net in ("INP", "FB"):
+        block.track(net, 0.19, pair.tracks["gate", net])
+        block.port(net, 0.19, pair.tracks["gate", net], kit.METAL2, labels)
+    block.track("OUT", 0.19, out_y)
+    block.port("OUT", 0.19, out_y, kit.METAL2, labels)
+    for net, x in (("IBT", 2.0), ("IB2", 2.7), ("PD", 3.4), ("VDDT", 4.1), ("VDD", 4.8), ("VSS", 5.5),
+                   ("WFORCE", 7.44), ("WFORCEFB", 9.72), ("WEN", 14.0), ("IBPK", 25.3), ("IBW", 26.0),
+                   ("IMON", 47.7)):
+        block.port(net, x, bottom, kit.METAL3, labels)
+
+    block.finish()
+    return block.cell, block.ports
+
+
+def main():
+    cell, _ = draw()
+    library = gdstk.Library()
+    library.add(cell, *cell.dependencies(True))
+    kit.BUILD.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(kit.BUILD / "nonslew_buffer.gds"))
+
+
+if __name__ == "__main__":
+    main()
