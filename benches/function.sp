@@ -36,8 +36,8 @@ Xmeter ATB 0 bench_meter
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vin) v(vout) v(track) v(xdut.xip.xcore.hold) v(xdut.xip.xcore.xswitch.gate)
+save v(vin) v(vout) v(track) v(xdut.xip.xcore.hold) v(xdut.xip.xcore.xswitch_gate)
 tran 100n 176u uic
-wrdata function.txt v(vin) v(xdut.xip.xcore.hold) v(vout) v(track) v(xdut.xip.xcore.xswitch.gate)
+wrdata function.txt v(vin) v(xdut.xip.xcore.hold) v(vout) v(track) v(xdut.xip.xcore.xswitch_gate)
 .endc
 .end

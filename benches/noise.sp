@@ -1,6 +1,7 @@
 nonslew noise: output noise in track by .noise, to which kT/C is added
 
 .include blocks/nonslew_core.sp
+.include blocks/nonslew_hold.sp
 .include benches/lib/interface.sp
 
 * SUPPLIES

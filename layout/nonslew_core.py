@@ -64,7 +64,11 @@ def draw():
     connect(cell, hold_pin, buffer_ports["INP"], kit.METAL2, through=channel)
 
     # GUARD ON THE OUTPUT
-    connect(cell, switch_ports["GUARD"], buffer_ports["OUT"], kit.METAL3, through=channel + GAP)
+    # down to Metal2 outside the buffer, clear of its Metal3 columns
+    out = buffer_ports["OUT"]
+    turn = (channel + GAP, out[1], kit.METAL2)
+    connect(cell, switch_ports["GUARD"], turn, kit.METAL3, through=turn[0])
+    connect(cell, turn, out, kit.METAL2)
 
     # SUPPLY RAILS
     left = -GAP

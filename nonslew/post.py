@@ -133,7 +133,7 @@ def function():
         raise measure.MeasureError("SIGNOFF_VDD is not set")
     time = measure.column(wave, "time")
     delay = measure.delays(time, measure.column(wave, "v(track)"),
-                           measure.column(wave, "v(xdut.xip.xcore.xswitch.gate)"),
+                           measure.column(wave, "v(xdut.xip.xcore.xswitch_gate)"),
                            vdd / 2, vdd / 2)
     emit("switch_delay_ns", measure.worst(delay) * 1e9)
 

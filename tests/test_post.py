@@ -109,7 +109,7 @@ def test_function_error_and_delay(run, capsys, monkeypatch):
     gate = np.where(np.any([(time >= edge - 8 * US) & (time < edge + 3e-9) for edge in edges],
                            axis=0), 1.6, 0.0)
     write(run, "function.txt", {"time": time, "v(vout)": wave, "v(track)": track,
-                                "v(xdut.xip.xcore.xswitch.gate)": gate})
+                                "v(xdut.xip.xcore.xswitch_gate)": gate})
     post.function()
     printed = figures(capsys)
     assert printed["error_mv"] == pytest.approx(2.5, rel=1e-6)
