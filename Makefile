@@ -8,20 +8,19 @@ SIM := build/signoff/nonslew.sim
 # MAIN JOB
 all: build/plots/function_$(CORNER).png
 
-build/plots/function_$(CORNER).png: rtl
+build/plots/function_$(CORNER).png: rtl gds
 	signoff sim $(CONFIG) function --corner $(CORNER) --samples 0
 	$(PYTHON) -m nonslew.plot function $(SIM).function/spec/function/$(CORNER)/function.txt $@ \
-		--title "function bench, schematic, $(CORNER)"
+		--title "function bench, extracted core, $(CORNER)"
 
 # DATASHEET PLOTS
 # doc/plots is written by this target from fresh typical runs
-plots: rtl
+plots: rtl gds
 	$(MAKE) CORNER=typical build/plots/function_typical.png
 	cp build/plots/function_typical.png doc/plots/function_typical.png
 	signoff sim $(CONFIG) stability --corner typical --samples 0
 	$(PYTHON) -m nonslew.plot loop $(SIM).stability/spec/stability/typical \
-		doc/plots/loop_gain_typical.png --title "loop gain at VIN 0.3 V, schematic, typical"
-	$(MAKE) gds
+		doc/plots/loop_gain_typical.png --title "loop gain at VIN 0.3 V, extracted core, typical"
 	$(PYTHON) layout/plot.py build/gds/nonslew_core.gds doc/plots/core_layout.png \
 		--title "nonslew_core as drawn"
 
@@ -48,12 +47,12 @@ build/tb/nonslew_ctrl_tb: rtl/nonslew_ctrl.sv tb/nonslew_ctrl_tb.sv
 
 # RANGE CROSSINGS
 # outside CI; rewrites doc/crossings.md
-crossings: rtl
+crossings: rtl gds
 	$(PYTHON) -m nonslew.crossings
 
 # ONE BENCH WHILE DESIGNING
 # make sim BENCH=settle CORNER=slow
-sim: rtl
+sim: rtl gds
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 # WHAT CI RUNS
