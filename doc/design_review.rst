@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan, and a second review of the plan followed (S1 and S2). The implementation then changed the plan in four places: a second force pin on the buffer, the input pair's wells on VDD, the buffer's currents and compensation, and the controller's TRACK gate. Those changes had the same review (C1 to C5). Each finding that held is listed below with the failing case, its severity, the fix, and the test or run that now covers it. Figures from a project bench name it. The others are schematic figures from block-level decks run while designing (0.21 V of tail headroom, the I2/I1 of 1.7 during a slew) or hand calculations of the reviews. High means a locked row or the function fails, medium a margin under about 20% or a bench that cannot see the fault, low a budget error without a failing row.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, and a second review of the plan followed (S1 and S2). The implementation then changed the plan in four places: a second force pin on the buffer, the input pair's wells on VDD, the buffer's currents and compensation, and the controller's TRACK gate. Those changes had the same review (C1 to C5). The plan for the drawn core, the model, the controller's flow and the datasheet was reviewed in the same way (L1 to L5 and L6 to L8, the lesser findings). Each finding that held is listed below with the failing case, its severity, the fix, and the test or run that now covers it. Figures from a project bench name it. The others are schematic figures from block-level decks run while designing (0.21 V of tail headroom, the I2/I1 of 1.7 during a slew) or hand calculations of the reviews. High means a locked row or the function fails, medium a margin under about 20% or a bench that cannot see the fault, low a budget error without a failing row.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,44 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - low
      - R9, R11 and S2 above describe the current buffer. The current figures are in the datasheet.
      - doc/datasheet.md
+   * - L1
+     - The transistors' SFDR holds no noise, because devices are silent in an ngspice transient, so a model SFDR with seeded noise would miss the 3 dB agreement by about 12 dB.
+     - high
+     - Open, with the model: its SFDR for the comparison is to be computed with noise off, and noise enters only its SNDR.
+     - not built (model_sfdr stands in signoff/pending)
+   * - L2
+     - With TRACK high while RST_N is low the TRACK-gate latch has no value and CK is unknown in Icarus. A closed reset value cuts a TM 00 track phase short and an open one gives the runt of C4.
+     - high
+     - Open: a reset value that follows the mode, and a reset test that starts with TRACK high and low in each mode.
+     - not built (the logic_reset row passes only because TRACK starts low)
+   * - L3
+     - Once the core has a layout, every row simulates its extraction, so a patch to a drawn block's schematic changes nothing that is simulated and the monitor fault would no longer be caught.
+     - high
+     - Faults in the core patch the layout scripts and are built by `make gds`: the monitor unit's gate drawn onto IBW (caught by the monitor row) and the hold node drawn to FB (caught by LVS).
+     - faults check of signoff/nonslew.toml and signoff/core.toml
+   * - L4
+     - The logic bench checks the extended hold in whole 20 us cycles, so a count that ends a few CLK periods early passes it.
+     - medium
+     - Open: a check of the count in CLK periods comes with the controller's planted fault.
+     - not built
+   * - L5
+     - The 128-sample transistor record in the model bench runs for 7 to 10 minutes, and a fault on that bench would rerun it after every other check.
+     - medium
+     - Open: the record stays in a typical-only model bench, and a short second bench carries faults and quick rows.
+     - not built
+   * - L6
+     - The extracted core is flat, so the probes of the hold node and the switch gate (xcore.xswitch.gate) change name.
+     - medium
+     - HOLD and xswitch_gate are labelled in the core's top cell, and the function deck and nonslew/post.py probe xdut.xip.xcore.xswitch_gate.
+     - function bench (switch_delay_ns), tests/test_post.py
+   * - L7
+     - `at` cannot set the passives' corner, and a new corner in the sign-off would run every locked row there.
+     - low
+     - The crossings run from a configuration of their own, written by nonslew/crossings.py with its own corners, outside CI.
+     - `make crossings`, doc/crossings.md
+   * - L8
+     - signoff builds nothing, so without a GDS both configurations would judge a missing or stale layout.
+     - medium
+     - .ci/run runs `make gds` before either configuration, `make signoff` depends on it, and each layout fault has `build = "make gds"`.
+     - .ci/run
+

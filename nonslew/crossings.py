@@ -100,7 +100,9 @@ def parse(output):
 def revision():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
                           text=True, check=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+    # documents do not bear on the run
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                            ":!doc"],
                            capture_output=True, text=True, check=True).stdout.strip()
     return head + (" with uncommitted changes" if dirty else "")
 

@@ -4,11 +4,12 @@ Every locked figure comes from one deck in benches/ (or the controller testbench
 
 ## Conventions
 
-- Supplies ramp from zero in 0.2 us and the transient starts with `uic`. The bootstrapped gate and the hold node have no DC operating point that the solver finds reliably (the slow corner failed every operating-point method), so every state comes from the transient itself. One full cycle runs before the first measured event.
+- Every transient deck takes VDD (through 1 Ohm), the pin drivers' supply and IREF from one subcircuit, `bench_supply` in benches/lib/interface.sp. Supplies ramp from zero in 0.2 us (10 us in the startup bench) and the transient starts with `uic`. The bootstrapped gate and the hold node have no DC operating point that the solver finds reliably (the slow corner failed every operating-point method), so every state comes from the transient itself. One full cycle runs before the first measured event.
 - TRACK rises 1 us into the run, so hold edges fall at 9 us plus whole 20 us cycles. The multiplexer advances and the ADC window opens 100 ns after a hold edge, and the window closes 6 us after it. Held samples are read at the window's close.
 - Digital pins are driven by kit inverters (`bench_pins` in benches/lib/interface.sp) from a clean supply of their own, which ramps with VDD.
 - CLK is held low except in the exthold bench, because only the extended hold uses the test clock. A running CLK tripled the CPU time of the normal-mode benches.
 - The ADC is a kit 2 pF MIM behind a kit transmission gate of about 1 kOhm (`bench_adc`). VIN comes through 20 kOhm with 0.5 pF at the multiplexer node (`bench_source`). IREF is 100 nA from VDD with 100 MOhm and 1 pF across it, so its power is counted. The test bus carries 10 pF and a 10 MOhm meter, or in the monitor bench a 0.6 V source.
+- The core is simulated from its extraction, which is flat. Benches probe two inner nets, the hold node as `xdut.xip.xcore.hold` and the switch gate as `xdut.xip.xcore.xswitch_gate`, and both names are labelled in the core's top cell. A deck that probes a net inside the core must use the extracted name.
 - The AC benches (stability, noise) hold the switch on through THRU, which gives the hold node a DC level, at VIN of 0.1, 0.3 and 0.5 V for the loop gain.
 
 ## Figures
@@ -30,3 +31,11 @@ Every locked figure comes from one deck in benches/ (or the controller testbench
 | logic | tb/nonslew_ctrl_tb.sv in Icarus: every decode, normal holds, two extended holds in a row, leaving TM 10 and a reset inside a hold | failures, unknown_outputs |
 
 The noise figure is an estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so the clocked circuit's noise is taken from .noise in track plus kT/C. This counts the switch's share of kT/C twice, which errs on the safe side.
+
+## The drawn core
+
+signoff/core.toml signs off the core alone. Its stability bench is the same deck as the whole circuit's, which includes the bias, the test mux and the kit's cells itself, so in the core's configuration only the core comes from an extraction. Its rules bench runs layout/rules.py on the core's GDS and prints the count of N+ areas outside a well with any part farther than 20 um from a substrate tie (LU.b) and the count of spaces beside wide lines under the kit's wide-line rules (Metal1 0.22 um beside lines wider than 0.3 um, Metal2 to Metal5 0.24 um beside lines wider than 0.39 um, both over runs above 1 um, 0.6 um where width and run pass 10 um, TopMetal2 5 um). Both counts must be zero.
+
+## Crossings
+
+`make crossings` runs the settle, stability, droop, monitor and function benches at the crossings of the specification's ranges that the sign-off corners leave out, from a configuration that nonslew/crossings.py writes into build/crossings with its own corners, and rewrites doc/crossings.md. It runs outside CI.

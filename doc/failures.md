@@ -22,6 +22,17 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - **Longer NMOS for more gain lowered gm2** and the FB-wins margin fell to 35 to 40 degrees, so L stays 2 um.
 - **Pull-up at L 4 um** doubled the gate load on IB2 and left a 1 us tail after each boost (settling 5.8 to 6.3 us), so L stays 2 um.
 
+## Layout
+
+These were met while drawing the core's cells with the kit's PCells, each found by the kit's DRC deck or by LVS on the cell alone, and each is fixed in the layout scripts.
+
+- **pSD.b between neighbouring PMOS.** The pmos PCell's own pSD ends 0.18 um beyond its active, so PMOS placed 0.6 um apart leave a 0.24 um pSD gap against the 0.31 um rule. One pSD rectangle now covers each PMOS row.
+- **M1.d on narrow devices.** A Via1 pad on the strip of a device of 0.3 um or less stays under the 0.09 um2 Metal1 area. Such pads are drawn 0.26 x 0.36 um.
+- **M3.d and M3.b on short tracks.** A Metal3 track between two vias less than 0.43 um apart is under the area rule, and one between two pads less than 0.21 um apart is a notch even on one net. Short tracks are lengthened and the buffer's edge pads sit 0.62 um below its lowest track.
+- **M3.b at the buffer's output in the assembly.** The guard route landed its Metal3 via pad within 0.21 um of a Metal3 column inside the buffer. The route now drops to Metal2 outside the buffer and reaches OUT on Metal2.
+- **Strip positions of narrow PCells.** Below 0.3 um the nmos and pmos PCells space the source and drain strips wider (L plus 0.44 um instead of 0.38 um), and the pmos PCell draws its strips and gate twice. The switch script reads the strip positions from each generated device and removes duplicates.
+- **TopVia1 on a MIM's top plate.** Metal5 fills the whole MIM area as the bottom plate, so the top plate is taken out on a TopMetal1 tab and dropped through TopVia1 onto a Metal5 island outside the plate (hold capacitor, boost capacitor and both buffer capacitors).
+
 ## Bias and test mux
 
 - **Copies rose 15% from 0.3 to 0.9 V** with a plain 10 um mirror. The mirror is cascoded.
