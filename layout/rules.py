@@ -1,3 +1,4 @@
+import argparse
 import math
 import sys
 from pathlib import Path
@@ -101,10 +102,38 @@ def wide_space(layout, cell, layers, wide, run, space):
     return markers.merged().count()
 
 
+def ports(netlist, name):
+    """Port names of the subcircuit in a SPICE netlist, continuation lines included."""
+    if not Path(netlist).is_file():
+        sys.exit(f"rules: no netlist {netlist}")
+    lines = Path(netlist).read_text().replace("\n+", " ").splitlines()
+    for line in lines:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            return words[2:]
+    sys.exit(f"rules: {netlist} has no subcircuit {name}")
+
+
+def unlabelled(layout, cell, names):
+    """Names with no text label in the cell, case aside."""
+    texts = {shape.text.string.lower() for layer in layout.layer_indexes()
+             for shape in cell.shapes(layer).each() if shape.is_text()}
+    return [name for name in names if name.lower() not in texts]
+
+
 def main():
-    if len(sys.argv) not in (2, 3):
-        sys.exit("usage: rules.py GDS [CELL]")
-    layout, cell = load(*sys.argv[1:])
+    parser = argparse.ArgumentParser(description="LU.b and wide-line spacing on a GDS")
+    parser.add_argument("gds")
+    parser.add_argument("cell", nargs="?")
+    parser.add_argument("--netlist", help="SPICE netlist whose ports the GDS must label")
+    args = parser.parse_args()
+    layout, cell = load(args.gds, args.cell)
+
+    # the GDS must be the layout of the circuit being judged
+    if args.netlist:
+        missing = unlabelled(layout, cell, ports(args.netlist, cell.name))
+        if missing:
+            sys.exit(f"rules: {args.gds} labels no {', '.join(missing)} of {cell.name}")
 
     violations, worst = latchup(layout, cell)
     print(f"lu_b_violations = {violations}")

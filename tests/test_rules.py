@@ -133,3 +133,42 @@ def test_missing_cell(tmp_path):
     assert code != 0
     assert figures == {}
     assert "absent" in stderr
+
+
+# PORTS AGAINST THE NETLIST
+
+def netlist(tmp_path, text):
+    path = tmp_path / "cell.spice"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("text", [".subckt top IN OUT\n.ends top\n",
+                                  "* extracted\n.subckt top\n+ IN OUT\nX1 IN OUT top_unit\n.ends\n"])
+def test_labels_match_the_netlist(tmp_path, text):
+    code, figures, _ = measure(tmp_path, rule_layouts.labelled, "--netlist", str(netlist(tmp_path, text)))
+    assert code == 0
+    assert figures["lu_b_violations"] == 0
+
+
+def test_unlabelled_port_fails(tmp_path):
+    text = ".subckt top IN OUT VSS\n.ends top\n"
+    code, figures, stderr = measure(tmp_path, rule_layouts.labelled, "--netlist", str(netlist(tmp_path, text)))
+    assert code != 0
+    assert figures == {}
+    assert "VSS" in stderr and "IN" not in stderr.split("no ")[1]
+
+
+@pytest.mark.parametrize("text", [".subckt other IN OUT\n.ends other\n", ""])
+def test_netlist_without_the_cell_fails(tmp_path, text):
+    code, figures, stderr = measure(tmp_path, rule_layouts.labelled, "--netlist", str(netlist(tmp_path, text)))
+    assert code != 0
+    assert figures == {}
+    assert "no subcircuit top" in stderr
+
+
+def test_missing_netlist_fails(tmp_path):
+    code, figures, stderr = measure(tmp_path, rule_layouts.labelled, "--netlist", str(tmp_path / "absent.spice"))
+    assert code != 0
+    assert figures == {}
+    assert "absent.spice" in stderr

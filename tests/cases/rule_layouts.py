@@ -260,3 +260,15 @@ def truncated(path):
     lu_tie_at_21(path)
     data = path.read_bytes()
     path.write_bytes(data[: len(data) // 2])
+
+
+# PORT LABELS
+
+def labelled(path):
+    """A cell named top whose ports IN and OUT are labelled on Metal1."""
+    cell = gdstk.Cell("top")
+    box(cell, METAL1, 0, 0, 1, 0.2)
+    box(cell, METAL1, 0, 1, 1, 1.2)
+    cell.add(gdstk.Label("IN", (0.5, 0.1), layer=8, texttype=25))
+    cell.add(gdstk.Label("out", (0.5, 1.1), layer=8, texttype=25))
+    write(path, cell)
