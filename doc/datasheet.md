@@ -2,7 +2,7 @@
 
 nonslew is a 50 kS/s track-and-hold in IHP SG13G2 for the 10-bit SAR ADC of a 16-channel biopotential chip. A bootstrapped NMOS T-switch samples the channel at VIN onto a 4 pF MIM hold capacitor, and a two-stage Miller buffer in weak inversion drives the held voltage into the ADC's 2 pF sampling capacitor. A winner-take-all (WTA) sensor raises its tail and second-stage currents only while its two inputs are far apart, which lets it recover the ADC's kick of up to 0.4 V within 6 us.
 
-All figures on this page are schematic simulations (sg13_lv devices with junction areas from the kit and estimated wire loads). The core is not drawn yet, so nothing here comes from an extracted layout.
+Every figure on this page simulates the core (switch, hold capacitor and buffer) from its extracted layout, with the bias, the test mux and the kit's cells from their SPICE netlists (junction areas from the kit and estimated wire loads) and the controller as RTL through d_cosim.
 
 ## Blocks
 
@@ -13,7 +13,7 @@ All figures on this page are schematic simulations (sg13_lv devices with junctio
 | nonslew_buffer | PMOS input pair 20/1 um per side with its wells on VDD, NMOS mirror load, NMOS second stage of twelve mirror units, 1.5 uA PMOS pull-up, 1.5 pF cap_cmim Cc with a 31 kOhm rppd Rz, ten 25 nA tail units and one monitor unit on VDDT with a cascode from OUT, WTA sensor with a dead zone of about 40 mV and limiters from IBPK |
 | nonslew_bias | cascoded NMOS mirror of IREF (11 units against 5 per output), four 50 nA outputs, power-down |
 | nonslew_testmux | two transmission gates onto ATB (three stacked NMOS beside a PMOS each), 10 to 30 kOhm at typical |
-| nonslew_core | switch, hold capacitor and buffer, with GUARD on VOUT |
+| nonslew_core | switch, hold capacitor and buffer, with GUARD on VOUT, drawn and extracted |
 | nonslew_ip | core, bias, test mux, the controller through d_cosim and its kit buffers |
 | nonslew | nonslew_ip with VDDT joined to VDD |
 
@@ -49,42 +49,49 @@ Modes 10 and 11 should be entered during a track phase, a full cycle before the 
 
 ## Performance
 
-The specification's rows, with the worst figure over the corners and samples, are in the results table of the README. They come from `signoff run signoff/nonslew.toml` in .ci/run on a clean clone of commit 803eb72, on the schematic. The figures below come from the same run.
+The specification's rows, with the worst figure over the corners and samples, are in the results table of the README. They come from `signoff run signoff/nonslew.toml` in .ci/run on a clean clone of commit 823b804, on the extracted core. The figures below come from the same run.
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| settling of the ADC kick after a 0.4 V step (us) | 3.35 | 3.21 | 1.93 |
-| SFDR of held samples (dB) | 83.4 | 84.9 | 79.7 |
-| PSRR at 1 kHz (dB) | 68.1 | 68.9 | 67.8 |
-| phase margin, WTA quiescent (deg) | 81.1 | 82.3 | 80.1 |
-| phase margin, lower WTA peak (deg) | 56.8 | 64.1 | 55.6 |
-| phase margin, test bus on OUT (deg) | 62.6 | 65.9 | 61.6 |
-| function bench, worst held-sample error (mV) | 0.47 | 0.34 | 0.68 |
-| monitor error (%) | 0.016 | 0.006 | 0.007 |
-| extended-hold against normal-hold leakage at 70 C (%) | 14.8 | 1.4 | 1.4 |
+| settling of the ADC kick after a 0.4 V step (us) | 2.16 | 2.59 | 1.93 |
+| overshoot after the kick (mV) | 4.7 | 21.8 | 4.3 |
+| SFDR of held samples (dB) | 83.4 | 84.0 | 79.8 |
+| PSRR at 1 kHz (dB) | 67.8 | 68.4 | 67.4 |
+| phase margin, WTA quiescent (deg) | 81.0 | 82.2 | 80.0 |
+| phase margin, lower WTA peak (deg) | 55.7 | 63.2 | 54.7 |
+| phase margin, test bus on OUT (deg) | 62.3 | 65.7 | 61.2 |
+| unity-gain frequency, WTA quiescent, VIN 0.3 V (kHz) | 375 | 364 | 371 |
+| function bench, worst held-sample error (mV) | 0.47 | 0.34 | 0.66 |
+| monitor error (%) | 0.015 | 0.006 | 0.012 |
+| extended-hold against normal-hold leakage at 70 C (%) | 9.5 | 1.2 | 2.2 |
 | power in power-down, IREF included (nW) | 133 | 114 | 235 |
-| TRACK pin to the switch gate, both at mid-supply, worst of eight edges (ns) | 0.44 | 0.61 | 0.35 |
+| TRACK pin to the switch gate, both at mid-supply, worst of eight edges (ns) | 0.59 | 0.85 | 0.45 |
 
-The droop (0.058 mV over 12 us) is simulated at fast only, and noise (155 uV) and power (3.24 uW) at typical only, as the specification sets them.
+The droop (0.039 mV over 12 us) is simulated at fast only, and noise (153 uV, of which the buffer's .noise estimate is 150 uV and kT/C 32 uV) and power (3.39 uW) at typical only, as the specification sets them.
 
 - Power in power-down is dominated by the bench reference, which keeps flowing into IREF (120 nW at 1.2 V).
-- The untrimmed offset in through mode spans -4.39 to 4.13 mV over 30 fixed-seed samples at typical.
+- The untrimmed offset in through mode spans -7.31 to 2.79 mV over 30 fixed-seed samples at typical.
+- The short benches also ran at the crossings of the ranges (fast and hot at low supply, each transistor corner against the opposite passive corner, slow and hot), where every figure meets its row. doc/crossings.md holds the table and names its run.
+
+## Layout
+
+![The core as drawn](plots/core_layout.png)
+
+The core measures 206.6 um by 83.0 um including its supply rails (17,147 um2 of drawn area by signoff's count). The switch sits at the left, the 4 pF hold capacitor in the middle and the buffer at the right, with the Miller capacitor at its top right. HOLD leaves the switch and reaches the buffer's input under the hold capacitor's grounded bottom plate, and its coupling to any net of the switch's clock chain is below 3 aF. The largest couplings onto HOLD are 26 fF to VSS and 13 fF to FB, where the input pair's gate lines run side by side. The input pair is interdigitated (ABBAABBAAB) between dummies, the ten tail units and the monitor unit share one row with the monitor unit sixth, and the mirror load and the twelve second-stage units share one row at one orientation. The plot is drawn from the GDS by `make plots`.
 
 ## Curves
 
 ![VIN, HOLD and VOUT over the function bench's eight channels](plots/function_typical.png)
 
-The function bench at typical (schematic, `make plots`). The short spikes on VOUT 100 ns after each hold edge are the ADC capacitor's kicks.
+The function bench at typical (extracted core, `make plots`). The short spikes on VOUT 100 ns after each hold edge are the ADC capacitor's kicks.
 
 ![Loop gain of the buffer at VIN 0.3 V](plots/loop_gain_typical.png)
 
-Loop gain at the OUT-FB joint into the ADC load at typical (schematic, `make plots`), with the WTA quiescent, forced to either winner, and with the test bus on.
+Loop gain at the OUT-FB joint into the ADC load at typical (extracted core, `make plots`), with the WTA quiescent, forced to either winner, and with the test bus on.
 
 Both plots are generated by `make plots` through nonslew/plot.py from fresh typical runs of the function and stability benches.
 
 ## Not characterised yet
 
-- Extracted layout: the core is not drawn.
 - The numpy model and its agreement with the transistors' SFDR, and the 4096-sample SNDR.
 - The error for a VIN step exactly at the hold edge, and PSRR against frequency.
-- The crossings of the ranges (slow and cold, fast and hot at low supply, passives against transistors).

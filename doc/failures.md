@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and the fix now in the sources. Every figure here is a schematic simulation. Block figures come from block-level decks run while designing, which are not kept in the project. A figure from a project bench names the bench.
+Each entry is a failure met while designing, with its cause and the fix now in the sources. Every figure here is a schematic simulation unless it says that it comes from the extracted core. Block figures come from block-level decks run while designing, which are not kept in the project. A figure from a project bench names the bench.
 
 ## Switch
 
@@ -21,6 +21,7 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - **Output noise of 217 uV (first cut, limit 200 uV with kT/C).** Rz of 130 kOhm gave about 80 uV of it, and Cc of 0.6 pF set a high kT/Cc floor. The second revision uses Cc of 1.5 pF with a 250 nA tail, which keeps the crossing near 380 kHz, and Rz of 31 kOhm. The buffer gives 151 uV.
 - **Longer NMOS for more gain lowered gm2** and the FB-wins margin fell to 35 to 40 degrees, so L stays 2 um.
 - **Pull-up at L 4 um** doubled the gate load on IB2 and left a 1 us tail after each boost (settling 5.8 to 6.3 us), so L stays 2 um.
+- **Settling stretch of 3 us missed on the schematic (3.35 us at typical, settle bench).** The boosted rising slew overshot by about 28 mV at 0.6 us after the ADC's kick, the opposite boost undershot to about -19 mV at 1.2 us, inside the WTA's dead zone, and the output then settled linearly with a time constant near 0.5 us. No design change was made. On the extracted core, whose wiring loads OUT and the first-stage output more than the schematic's estimates did, the slew ends without an overshoot and settling takes 1.93 to 2.59 us over the corners (settle bench in the sign-off run of 823b804).
 
 ## Layout
 
