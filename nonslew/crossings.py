@@ -116,7 +116,8 @@ def record(figures, netlists, run):
         "sign-off corners leave out. Each figure is held to the bound of the specification's "
         "row on the same figure. The crossings are not part of CI; `make crossings` runs them "
         f"again and rewrites this file. The table below was written by that target from the run "
-        f"of {run} (netlists as signoff names them: {netlists}).",
+        f"of {run}. signoff's list of the cells simulated from SPICE netlists was \"{netlists}\", "
+        "and every other cell, the drawn core among them, came from its extracted layout.",
         "",
         "| crossing | process, supply, temperature, passives |",
         "|---|---|",
