@@ -71,8 +71,4 @@ def draw(labels=True):
 
 
 if __name__ == "__main__":
-    cell, _ = draw()
-    library = gdstk.Library("nonslew_hold")
-    library.add(cell, *cell.dependencies(True))
-    kit.BUILD.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(kit.BUILD / "nonslew_hold.gds"))
+    kit.write(draw()[0])

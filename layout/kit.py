@@ -108,3 +108,11 @@ def place(cell, device, x, y, rotation=0, x_reflection=False):
     reference = gdstk.Reference(device, (x, y), rotation=rotation, x_reflection=x_reflection)
     cell.add(reference)
     return reference
+
+
+def write(cell):
+    """The cell and everything it references into build/gds/NAME.gds."""
+    library = gdstk.Library(cell.name)
+    library.add(cell, *cell.dependencies(True))
+    BUILD.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(BUILD / f"{cell.name}.gds"))

@@ -102,10 +102,7 @@ def draw():
 
 def main():
     cell = draw()
-    library = gdstk.Library("nonslew_core")
-    library.add(cell, *cell.dependencies(True))
-    kit.BUILD.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(kit.BUILD / "nonslew_core.gds"))
+    kit.write(cell)
 
 
 if __name__ == "__main__":

@@ -338,10 +338,7 @@ def draw(labels=True):
 
 def main():
     cell, _ = draw()
-    library = gdstk.Library("nonslew_switch")
-    library.add(cell, *cell.dependencies(True))
-    kit.BUILD.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(kit.BUILD / "nonslew_switch.gds"))
+    kit.write(cell)
 
 
 if __name__ == "__main__":
