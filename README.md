@@ -58,7 +58,7 @@ The drawn core's own sign-off passes whole:
 | spaces under the wide-line rules, own measurement | 0 |
 | core area | 17,147 um2 |
 
-On the extracted core the settling stretch of 3 us is met at every corner, while the schematic missed it at typical (3.35 us). The schematic's tail came from the recovery after the ADC's kick: the boosted rising slew overshot by about 28 mV at 0.6 us, the opposite boost undershot to about -19 mV at 1.2 us, inside the WTA's dead zone, and the output then settled linearly with a time constant near 0.5 us. The extracted core carries 59 fF of wiring on VOUT and 40 fF on the first-stage output, against the schematic's estimates of 10 and 5 fF. With them the end of the rising slew is slower (25 mV short of the final value at 0.6 us at typical, where the schematic had overshot by 28 mV), the WTA releases without an overshoot, and the opposite boost never fires. We have not separated the two loads' shares. The margin rests on that mechanism, so it is watched at the crossings (2.60 us worst, slow and hot).
+On the extracted core the settling stretch of 3 us is met at every corner, while the schematic missed it at typical (3.35 us). The schematic's tail came from the recovery after the ADC's kick: the boosted rising slew overshot by about 28 mV at 0.6 us, the opposite boost undershot to about -19 mV at 1.2 us, inside the WTA's dead zone, and the output then settled linearly with a time constant near 0.5 us. The extracted core of the same commit carries 59 fF of wiring on VOUT and 40 fF on the first-stage output, against the schematic's estimates of 10 and 5 fF. With them the end of the rising slew is slower (25 mV short of the final value at 0.6 us at typical, where the schematic had overshot by 28 mV), the WTA releases without an overshoot, and the opposite boost never fires. We have not separated the two loads' shares. The margin rests on that mechanism, so it is watched at the crossings (2.60 us worst, slow and hot).
 
 The startup figure is the first held sample after power-down is released, so 15 us is the shortest that the bench can report. The planted faults are the monitor unit's gate drawn onto the WTA bias line (caught by the monitor row) and the hold node drawn to the buffer's FB input (caught by LVS).
 

@@ -77,7 +77,7 @@ The droop (0.039 mV over 12 us) is simulated at fast only, and noise (153 uV, of
 
 ![The core as drawn](plots/core_layout.png)
 
-The core measures 206.6 um by 83.0 um including its supply rails (17,147 um2 of drawn area by signoff's count). The switch sits at the left, the 4 pF hold capacitor in the middle and the buffer at the right, with the Miller capacitor at its top right. HOLD leaves the switch and reaches the buffer's input under the hold capacitor's grounded bottom plate, and its coupling to any net of the switch's clock chain is below 3 aF. The largest couplings onto HOLD are 26 fF to VSS and 13 fF to FB, where the input pair's gate lines run side by side. The input pair is interdigitated (ABBAABBAAB) between dummies, the ten tail units and the monitor unit share one row with the monitor unit sixth, and the mirror load and the twelve second-stage units share one row at one orientation. The plot is drawn from the GDS by `make plots`.
+The core measures 206.6 um by 83.0 um including its supply rails (17,147 um2 of drawn area by signoff's count). The switch sits at the left, the 4 pF hold capacitor in the middle and the buffer at the right, with the Miller capacitor at its top right. HOLD leaves the switch and reaches the buffer's input under the hold capacitor's grounded bottom plate. In the extraction of commit 823b804 (`signoff extract signoff/core.toml nonslew_core`) its coupling to any net of the switch's clock chain is below 3 aF. The largest couplings onto HOLD are 26 fF to VSS and 13 fF to FB, where the input pair's gate lines run side by side. The input pair is interdigitated (ABBAABBAAB) between dummies, the ten tail units and the monitor unit share one row with the monitor unit sixth, and the mirror load and the twelve second-stage units share one row at one orientation. The plot is drawn from the GDS by `make plots`.
 
 ## Curves
 
