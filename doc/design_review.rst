@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan, and a second review of the plan followed (S1 and S2). The implementation then changed the plan in four places: a second force pin on the buffer, the input pair's wells on VDD, the buffer's currents and compensation, and the controller's TRACK gate. Those changes had the same review (C1 to C5). The plan for the drawn core, the model, the controller's flow and the datasheet was reviewed in the same way (L1 to L5 and L6 to L8, the lesser findings). Each finding that held is listed below with the failing case, its severity, the fix, and the test or run that now covers it. Figures from a project bench name it. The others are schematic figures from block-level decks run while designing (0.21 V of tail headroom, the I2/I1 of 1.7 during a slew) or hand calculations of the reviews. High means a locked row or the function fails, medium a margin under about 20% or a bench that cannot see the fault, low a budget error without a failing row.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, and a second review of the plan followed (S1 and S2). The implementation then changed the plan in four places: a second force pin on the buffer, the input pair's wells on VDD, the buffer's currents and compensation, and the controller's TRACK gate. Those changes had the same review (C1 to C5). The plan for the drawn core, the model, the controller's flow and the datasheet was reviewed in the same way (L1 to L5 and L6 to L8, the lesser findings). Each finding that held is listed below with the failing case, its severity, the fix, and the test or run that now covers it. Figures from a project bench name it. The others are schematic figures from block-level decks run while designing (0.21 V of tail headroom, the I2/I1 of 1.7 during a slew) or hand calculations of the reviews. Bench figures in R2 to C5 are from the schematic, in the sign-off run of 803eb72. Figures of the extracted core are from the sign-off run of 823b804. High means a locked row or the function fails, medium a margin under about 20% or a bench that cannot see the fault, low a budget error without a failing row.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The multiplexer moved and the ADC switch closed at the TRACK pin edge, 1.5 to 3 ns before the switch opens, which puts 1.2 to 3.8 mV into a sample after a 0.4 V step.
      - high
      - The multiplexer advances and the ADC window opens 100 ns after the hold edge in every bench, more than 150 times the TRACK-to-gate delay.
-     - every transient deck in benches/; the function bench (error_mv, and switch_delay_ns of 0.35 to 0.61 ns)
+     - every transient deck in benches/; the function bench (error_mv, and switch_delay_ns of 0.45 to 0.85 ns on the extracted core)
    * - R2
      - Settling judged against the output's own value at 6 us cannot fail, so a 1.3 us tail reads 5.5 us.
      - medium

@@ -34,7 +34,7 @@ Every figure on this page simulates the core (switch, hold capacitor and buffer)
 
 ## Timing
 
-The multiplexer must advance no earlier than 100 ns after the hold edge, and the ADC's acquisition window runs from 100 ns to 6 us after it. The switch gate falls through mid-supply 0.35 to 0.61 ns after the TRACK pin does (over the corners), through the controller, its kit buffer and the switch's own clock chain. TRACK reaches the switch through gates only, so the sampling instant does not depend on CLK.
+The multiplexer must advance no earlier than 100 ns after the hold edge, and the ADC's acquisition window runs from 100 ns to 6 us after it. The switch gate falls through mid-supply 0.45 to 0.85 ns after the TRACK pin does (over the corners, extracted core, sign-off run of 823b804), through the controller, its kit buffer and the switch's own clock chain. TRACK reaches the switch through gates only, so the sampling instant does not depend on CLK.
 
 ## Test modes
 
