@@ -15,7 +15,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R1
      - The multiplexer moved and the ADC switch closed at the TRACK pin edge, 1.5 to 3 ns before the switch opens, which puts 1.2 to 3.8 mV into a sample after a 0.4 V step.
      - high
-     - The multiplexer advances and the ADC window opens 100 ns after the hold edge in every bench, more than 150 times the TRACK-to-gate delay.
+     - The multiplexer advances and the ADC window opens 100 ns after the hold edge in every bench, more than 100 times the TRACK-to-gate delay.
      - every transient deck in benches/; the function bench (error_mv, and switch_delay_ns of 0.45 to 0.85 ns on the extracted core)
    * - R2
      - Settling judged against the output's own value at 6 us cannot fail, so a 1.3 us tail reads 5.5 us.
