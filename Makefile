@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= typical
 SIM := build/signoff/nonslew.sim
 
-.PHONY: all rtl logic gds plots pytest signoff test sim crossings clean
+.PHONY: all rtl logic flow gds plots pytest signoff test sim crossings clean
 
 # MAIN JOB
 all: build/plots/function_$(CORNER).png
@@ -14,15 +14,46 @@ build/plots/function_$(CORNER).png: rtl gds
 		--title "function bench, extracted core, $(CORNER)"
 
 # DATASHEET PLOTS
-# doc/plots is written by this target from fresh typical runs
-plots: rtl gds
+# Each plot in doc/plots comes from a fresh run at the corners that its name
+# gives. Run without -j, because each corner set already runs on two cores.
+CORNERS := typical slow fast
+PLOTS := doc/plots/function_typical.png doc/plots/loop_gain_typical.png doc/plots/core_layout.png \
+	doc/plots/settle_corners.png doc/plots/psrr_corners.png doc/plots/hold_edge_typical.png \
+	doc/plots/spectrum_typical.png
+
+plots: $(PLOTS)
+
+doc/plots/function_typical.png: rtl gds
 	$(MAKE) CORNER=typical build/plots/function_typical.png
-	cp build/plots/function_typical.png doc/plots/function_typical.png
+	cp build/plots/function_typical.png $@
+
+doc/plots/loop_gain_typical.png: rtl gds
 	signoff sim $(CONFIG) stability --corner typical --samples 0
-	$(PYTHON) -m nonslew.plot loop $(SIM).stability/spec/stability/typical \
-		doc/plots/loop_gain_typical.png --title "loop gain at VIN 0.3 V, extracted core, typical"
-	$(PYTHON) layout/plot.py build/gds/nonslew_core.gds doc/plots/core_layout.png \
-		--title "nonslew_core as drawn"
+	$(PYTHON) -m nonslew.plot loop $(SIM).stability/spec/stability/typical $@ \
+		--title "loop gain at VIN 0.3 V, extracted core, typical"
+
+doc/plots/core_layout.png: gds
+	$(PYTHON) layout/plot.py build/gds/nonslew_core.gds $@ --title "nonslew_core as drawn"
+
+doc/plots/settle_corners.png: rtl gds
+	signoff sim $(CONFIG) settle --corner typical,slow,fast -j 2 --samples 0
+	$(PYTHON) -m nonslew.plot settle $(addprefix $(SIM).settle/spec/settle/,$(CORNERS)) $@ \
+		--title "settling after the ADC's kick, extracted core"
+
+doc/plots/psrr_corners.png: rtl gds
+	signoff sim $(CONFIG) psrr_sweep --corner typical,slow,fast -j 2 --samples 0
+	$(PYTHON) -m nonslew.plot psrr $(addprefix $(SIM).psrr_sweep/spec/psrr_sweep/,$(CORNERS)) \
+		$@ --title "PSRR from VDD to VOUT in through mode, extracted core"
+
+doc/plots/hold_edge_typical.png: rtl gds
+	signoff sim $(CONFIG) aperture --corner typical --samples 0
+	$(PYTHON) -m nonslew.plot aperture $(SIM).aperture/spec/aperture/typical/aperture.txt $@ \
+		--title "channel step at the hold edge, extracted core, typical"
+
+doc/plots/spectrum_typical.png: rtl gds
+	signoff sim $(CONFIG) model --corner typical --samples 0
+	$(PYTHON) -m nonslew.plot spectrum $(SIM).model/spec/model/typical $@ \
+		--title "held-sample spectrum, 0.4 Vpp at 1953 Hz, extracted core, typical"
 
 # CORE LAYOUT
 # always redrawn, because a planted layout fault patches the script in a copy
@@ -44,6 +75,11 @@ logic: build/tb/nonslew_ctrl_tb
 build/tb/nonslew_ctrl_tb: rtl/nonslew_ctrl.sv tb/nonslew_ctrl_tb.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $^
+
+# CONTROLLER FLOW
+# the kit's OpenROAD flow from the RTL, in build/flow
+flow:
+	$(PYTHON) flow/run.py
 
 # RANGE CROSSINGS
 # outside CI; rewrites doc/crossings.md

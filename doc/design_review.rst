@@ -105,7 +105,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - C4
      - A reset while a stretched hold covers a track phase forced the latch open with TRACK high and gave a CK runt of the reset's length.
      - low
-     - Reset no longer acts on the latch, which opens only while TRACK is low.
+     - Under reset the latch takes the mode's value (L2). In TM 10 that value is closed, so a stretched hold stays low through a reset.
      - tb/nonslew_ctrl_tb.sv (reset while a stretched hold covers a track phase)
    * - C5
      - This table and the plan's budgets described the first buffer (wells on the common source, I2/I1 of 15, 100 nA tail, Cc 0.6 pF).
@@ -120,8 +120,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - L2
      - With TRACK high while RST_N is low the TRACK-gate latch has no value and CK is unknown in Icarus. A closed reset value cuts a TM 00 track phase short and an open one gives the runt of C4.
      - high
-     - Open: a reset value that follows the mode, and a reset test that starts with TRACK high and low in each mode.
-     - not built (the logic_reset row passes only because TRACK starts low)
+     - RST_N opens the latch, and under reset its input is the mode alone: open outside TM 10, so CK stays TRACK, and closed in TM 10, where the synchronised reset counts as a running hold. In TM 10 a reset therefore ends a CK pulse at once, and CK returns at the first TRACK rise after the release has passed the synchroniser, two CLK rises later. The latch input does not move while RST_N rises, so the release cannot race the latch closing.
+     - tb/nonslew_ctrl_tb.sv (power-up in every TM with TRACK high and low, outputs sampled every 50 ns, and a reset in a TM 10 track phase), logic_reset and logic_bench rows
    * - L3
      - Once the core has a layout, every row simulates its extraction, so a patch to a drawn block's schematic changes nothing that is simulated and the monitor fault would no longer be caught.
      - high
@@ -130,8 +130,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - L4
      - The logic bench checks the extended hold in whole 20 us cycles, so a count that ends a few CLK periods early passes it.
      - medium
-     - Open: a check of the count in CLK periods comes with the controller's planted fault.
-     - not built
+     - After a counted hold edge the testbench pulses TRACK once per CLK period, so the first CK rise shows where the count ends. It must come exactly 259 periods after the edge (2.5 periods of synchroniser and edge detect, 256 of count, and half a period to the next TRACK pulse). The planted logic fault ends the count one period late, and only this check fails on it.
+     - tb/nonslew_ctrl_tb.sv (count in CLK periods), logic_bench row, faults check (hold_count_one_late)
    * - L5
      - The 128-sample transistor record in the model bench runs for 7 to 10 minutes, and a fault on that bench would rerun it after every other check.
      - medium

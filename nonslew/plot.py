@@ -12,6 +12,10 @@ import matplotlib.pyplot as plt  # noqa: E402
 from nonslew import measure  # noqa: E402
 from nonslew.post import loop_gain  # noqa: E402
 
+US = 1e-6
+BAND_MV = 0.4
+PSRR_LIMIT_DB = 40
+
 
 def function_plot(result, image, title):
     wave = measure.read_table(result)
@@ -25,10 +29,7 @@ def function_plot(result, image, title):
     axes.set_title(title, fontsize=9)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8, loc="upper right")
-    figure.tight_layout()
-    Path(image).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(image)
-    plt.close(figure)
+    save(figure, image)
 
 
 def loop_plot(folder, image, title, level="0.3"):
@@ -51,24 +52,137 @@ def loop_plot(folder, image, title, level="0.3"):
     magnitude_axes.legend(fontsize=7)
     for axes in (magnitude_axes, phase_axes):
         axes.grid(True, which="both", linewidth=0.3)
+    save(figure, image)
+
+
+def settle_plot(folders, image, title):
+    """Output error after the ADC's kick, both steps of the settle bench, one line per corner."""
+    figure, axes = plt.subplots(1, 2, figsize=(6.4, 3.0), dpi=100, sharey=True)
+    events = [(29 * US, "0.1 to 0.5 V"), (77 * US, "0.5 to 0.1 V")]
+    for folder in folders:
+        wave = measure.read_table(Path(folder) / "settle.txt")
+        time = measure.column(wave, "time")
+        out = measure.column(wave, "v(vout)")
+        hold = measure.column(wave, "v(xdut.xip.xcore.hold)")
+        for panel, (edge, label) in zip(axes, events):
+            # reference as in the settle figure: HOLD plus the offset at the end of the hold
+            last = edge + 40 * US - 0.1 * US
+            offset = measure.sample(time, out, last)[0] - measure.sample(time, hold, last)[0]
+            span, error = measure.window(time, out - hold - offset, edge, edge + 8 * US)
+            panel.plot((span - edge) / US, error * 1e3, label=Path(folder).name, linewidth=0.8)
+            panel.set_title(label, fontsize=8)
+    for panel in axes:
+        for level in (-BAND_MV, BAND_MV):
+            panel.axhline(level, color="grey", linewidth=0.5, linestyle="--")
+        panel.axvline(6, color="grey", linewidth=0.5)
+        panel.set_yscale("symlog", linthresh=1.0)
+        panel.set_ylim(-500, 500)
+        panel.set_xlabel("time after the hold edge (us)")
+        panel.grid(True, linewidth=0.3)
+    axes[0].set_ylabel("VOUT error (mV)")
+    axes[1].legend(fontsize=7, loc="upper right")
+    figure.suptitle(title, fontsize=9)
+    save(figure, image)
+
+
+def psrr_plot(folders, image, title):
+    """Supply rejection in through mode, one line per corner."""
+    figure, axes = plt.subplots(figsize=(6.4, 3.2), dpi=100)
+    for folder in folders:
+        wave = measure.read_table(Path(folder) / "psrr_sweep.txt")
+        axes.semilogx(measure.column(wave, "frequency"), measure.column(wave, "rejection_db"),
+                      label=Path(folder).name, linewidth=0.8)
+    axes.plot([1e3], [PSRR_LIMIT_DB], marker="v", color="black", linestyle="none",
+              label="specification (1 kHz)")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("PSRR, VDD to VOUT (dB)")
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7)
+    save(figure, image)
+
+
+def aperture_plot(result, image, title):
+    """Pins and HOLD around the two hold edges at which the channel steps."""
+    wave = measure.read_table(result)
+    time = measure.column(wave, "time")
+    track = measure.column(wave, "v(track)")
+    pins = measure.falling_crossings(time, track, track.max() / 2)
+    figure, axes = plt.subplots(2, 2, figsize=(6.4, 4.4), dpi=100, sharex=True)
+    for column, (nominal, level, label) in enumerate([(29 * US, 0.1, "0.1 to 0.5 V"),
+                                                      (49 * US, 0.5, "0.5 to 0.1 V")]):
+        edge = pins[np.argmin(np.abs(pins - nominal))]
+        start, stop = edge - 2e-9, edge + 20e-9
+        for name, node in (("source", "v(source)"), ("VIN", "v(vin)"), ("TRACK", "v(track)"),
+                           ("switch gate", "v(xdut.xip.xcore.xswitch_gate)")):
+            span, value = measure.window(time, measure.column(wave, node), start, stop)
+            axes[0, column].plot((span - edge) * 1e9, value, label=name, linewidth=0.8)
+        span, hold = measure.window(time, measure.column(wave, "v(xdut.xip.xcore.hold)"),
+                                    start, stop)
+        axes[1, column].plot((span - edge) * 1e9, (hold - level) * 1e3, linewidth=0.8,
+                             color="tab:red")
+        axes[0, column].set_title(label, fontsize=8)
+        axes[1, column].set_xlabel("time after TRACK falls (ns)")
+    axes[0, 0].set_ylabel("voltage (V)")
+    axes[1, 0].set_ylabel("HOLD error (mV)")
+    axes[0, 1].legend(fontsize=7, loc="center right")
+    for panel in axes.ravel():
+        panel.grid(True, linewidth=0.3)
+    figure.suptitle(title, fontsize=9)
+    save(figure, image)
+
+
+def spectrum_plot(folder, image, title):
+    """Held-sample spectra of the transistors and the model, side by side."""
+    figure, axes = plt.subplots(1, 2, figsize=(6.4, 3.0), dpi=100, sharey=True)
+    for panel, (name, label) in zip(axes, [("transistor_spectrum.txt", "transistors"),
+                                           ("model_spectrum.txt", "model, noise off")]):
+        spectrum = measure.read_table(Path(folder) / name)
+        bins, level = measure.column(spectrum, "bin"), measure.column(spectrum, "db")
+        panel.vlines(bins, -160, level, linewidth=1.2)
+        panel.set_title(label, fontsize=8)
+        panel.set_xlabel("bin of 128 (fundamental 5)")
+        panel.set_ylim(-140, 5)
+        panel.grid(True, linewidth=0.3)
+    axes[0].set_ylabel("dB below the fundamental")
+    figure.suptitle(title, fontsize=9)
+    save(figure, image)
+
+
+def save(figure, image):
     figure.tight_layout()
     Path(image).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(image)
     plt.close(figure)
 
 
+# kind: (plot, whether it takes one run folder per corner)
+KINDS = {
+    "function": (function_plot, False),
+    "loop": (loop_plot, False),
+    "aperture": (aperture_plot, False),
+    "spectrum": (spectrum_plot, False),
+    "settle": (settle_plot, True),
+    "psrr": (psrr_plot, True),
+}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["function", "loop"])
-    parser.add_argument("result", type=Path,
-                        help="function.txt of a function run, or the run folder of a stability run")
+    parser.add_argument("kind", choices=sorted(KINDS))
+    parser.add_argument("result", type=Path, nargs="+",
+                        help="the result file of a function or aperture run, or run folders "
+                             "(spec/BENCH/CORNER) of stability, settle, psrr_sweep and model runs")
     parser.add_argument("image", type=Path)
     parser.add_argument("--title", default="schematic")
     args = parser.parse_args()
-    if args.kind == "function":
-        function_plot(args.result, args.image, args.title)
+    plot, corners = KINDS[args.kind]
+    if corners:
+        plot(args.result, args.image, args.title)
+    elif len(args.result) == 1:
+        plot(args.result[0], args.image, args.title)
     else:
-        loop_plot(args.result, args.image, args.title)
+        parser.error(f"{args.kind} takes one result")
 
 
 if __name__ == "__main__":

@@ -26,6 +26,8 @@ SFDR_SAMPLES = 128
 PSRR_SAMPLES = 50
 PSRR_AMPLITUDE = 20e-3
 PSRR_FREQUENCY = 1e3
+APERTURE_LEVELS = [0.1, 0.5, 0.1, 0.5]  # held levels of the aperture bench's cycles 1 to 4
+APERTURE_SKEW = 0.2e-9
 
 
 def run_folder():
@@ -138,6 +140,39 @@ def function():
     emit("switch_delay_ns", measure.worst(delay) * 1e9)
 
 
+def aperture():
+    wave = table("aperture.txt")
+    time = measure.column(wave, "time")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not np.isfinite(vdd):
+        raise measure.MeasureError("SIGNOFF_VDD is not set")
+
+    # the first two steps must fall at the TRACK pin's edge
+    source = measure.column(wave, "v(source)")
+    middle = np.mean(APERTURE_LEVELS[:2])
+    steps = np.sort(np.concatenate([measure.falling_crossings(time, source, middle),
+                                    measure.falling_crossings(time, -source, -middle)]))
+    pins = measure.falling_crossings(time, measure.column(wave, "v(track)"), vdd / 2)
+    for name, edge in zip(("rise", "fall"), edges(1, 2)):
+        step = [instant for instant in steps if abs(instant - edge) < 0.1 * US]
+        pin = [instant for instant in pins if abs(instant - edge) < 0.1 * US]
+        if len(step) != 1 or len(pin) != 1:
+            raise measure.MeasureError(f"no single step and TRACK edge near {edge / US:g} us")
+        skew = step[0] - pin[0]
+        if abs(skew) > APERTURE_SKEW:
+            raise measure.MeasureError(f"the {name} step lies {skew * 1e9:.3g} ns from the edge")
+        emit(f"skew_{name}_ns", skew * 1e9)
+
+    # steps at the edge against their 100 ns late references
+    samples = held_samples(wave, 1, len(APERTURE_LEVELS))
+    errors = samples[:2] - np.array(APERTURE_LEVELS[:2])
+    emit("edge_error_rise_mv", errors[0] * 1e3)
+    emit("edge_error_fall_mv", errors[1] * 1e3)
+    emit("aperture_rise_mv", (samples[0] - samples[2]) * 1e3)
+    emit("aperture_fall_mv", (samples[1] - samples[3]) * 1e3)
+    emit("edge_error_mv", measure.worst(np.abs(errors)) * 1e3)
+
+
 def startup():
     wave = table("startup.txt")
     release = 20 * US
@@ -195,7 +230,8 @@ def stability():
 
 
 BENCHES = {name: globals()[name] for name in (
-    "settle", "sfdr", "psrr", "droop", "noise", "function", "startup", "exthold", "stability")}
+    "settle", "sfdr", "psrr", "droop", "noise", "function", "startup", "exthold", "stability",
+    "aperture")}
 
 
 def main(argv=None):

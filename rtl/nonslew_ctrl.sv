@@ -44,11 +44,15 @@ module nonslew_ctrl #(
   // A latch open while TRACK is low sets the gate before TRACK rises, so CK is
   // either TRACK itself or stays low for a whole cycle, and never gives a runt.
   // The live mode enters the latch because a count left with CLK stopped never
-  // clears, and a reset must not open the gate while TRACK is high.
+  // clears. RST_N also opens the latch, so the gate has a value from power-up:
+  // open outside TM 10, and closed in TM 10, where the synchronised reset stands
+  // in for a running count. A reset in TM 10 therefore cuts a CK pulse short, and
+  // CK returns at the first TRACK rise after the synchronised release. The latch
+  // input holds still while RST_N rises, so the release never races the latch.
   logic holding;
   logic gate_en;
   always_latch begin
-    if (!track) gate_en = !(holding && tm == EXTENDED);
+    if (!track || !rst_n) gate_en = !((holding || !rst_sync_n) && tm == EXTENDED);
   end
 
   assign ck = thru || (track && gate_en);

@@ -116,6 +116,58 @@ def test_function_error_and_delay(run, capsys, monkeypatch):
     assert printed["switch_delay_ns"] == pytest.approx(3.0, abs=1.0)
 
 
+def aperture_wave(held, skew=0.0):
+    """Channel steps at the first two hold edges and 100 ns after the next two, 1 ns ramps."""
+    edges = post.edges(0, 5)
+    ramp = 0.5e-9
+    track_points = [(0.0, 0.0)]
+    for edge in edges:
+        track_points += [(edge - 8 * US, 0.0), (edge - 8 * US + 2 * ramp, 1.2),
+                         (edge - ramp, 1.2), (edge + ramp, 0.0)]
+    source_points = [(0.0, 0.1)]
+    level = 0.1
+    for edge, late in zip(edges[1:], (0, 0, 0.1 * US, 0.1 * US)):
+        instant = edge + late + skew
+        source_points += [(instant - ramp, level), (instant + ramp, 0.6 - level)]
+        level = 0.6 - level
+    time_out, out = held_wave(held, stop=96 * US)
+    time = np.union1d(time_out, [point[0] for point in track_points + source_points])
+    return {"time": time,
+            "v(source)": np.interp(time, *zip(*source_points)),
+            "v(track)": np.interp(time, *zip(*track_points)),
+            "v(vout)": np.interp(time, time_out, out)}
+
+
+@pytest.mark.parametrize("worse", ["rise", "fall"])
+def test_aperture_errors_and_worse(run, capsys, monkeypatch, worse):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    rise, fall = (1.5e-3, -0.6e-3) if worse == "rise" else (0.6e-3, -1.5e-3)
+    held = [0.1 + rise, 0.5 + fall, 0.1 + 0.2e-3, 0.5 - 0.1e-3]
+    write(run, "aperture.txt", aperture_wave(held))
+    post.aperture()
+    printed = figures(capsys)
+    assert printed["edge_error_rise_mv"] == pytest.approx(rise * 1e3, abs=1e-3)
+    assert printed["edge_error_fall_mv"] == pytest.approx(fall * 1e3, abs=1e-3)
+    assert printed["aperture_rise_mv"] == pytest.approx(rise * 1e3 - 0.2, abs=1e-3)
+    assert printed["aperture_fall_mv"] == pytest.approx(fall * 1e3 + 0.1, abs=1e-3)
+    assert printed["edge_error_mv"] == pytest.approx(1.5, abs=1e-3)
+    assert abs(printed["skew_rise_ns"]) < 0.02 and abs(printed["skew_fall_ns"]) < 0.02
+
+
+def test_aperture_step_off_the_edge_fails(run, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    write(run, "aperture.txt", aperture_wave([0.1, 0.5, 0.1, 0.5], skew=2e-9))
+    with pytest.raises(post.measure.MeasureError, match="from the edge"):
+        post.aperture()
+
+
+def test_aperture_garbled_result_fails(run, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    (run / "aperture.txt").write_text("time v(source) v(track) v(vout)\n0 0.1 nan 0.1\n")
+    assert post.main(["aperture"]) == 1
+    assert "aperture" in capsys.readouterr().err
+
+
 def test_startup_finds_the_first_settled_sample(run, capsys):
     values = [0.0, 0.25, 0.3002, 0.3001, 0.3, 0.3]
     time, wave = held_wave(values)

@@ -1,0 +1,45 @@
+nonslew aperture: full-scale channel steps exactly at the hold edge
+
+.include blocks/nonslew_core.sp
+.include blocks/nonslew_ip.sp
+.include blocks/nonslew.sp
+.include benches/lib/interface.sp
+
+* SUPPLIES
+Xsupply VDD VDRV IREF bench_supply
+
+* PINS
+Vtrack TRACK_N 0 pulse({vdd} 0 1u 1n 1n 8u 20u)
+Vclock CLK_N 0 {vdd}
+Vreset RST_N_N 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
+Vmode0 TM0_N 0 {vdd}
+Vmode1 TM1_N 0 {vdd}
+Vpower PD_N 0 {vdd}
+Xpins VDRV 0 TRACK_N CLK_N RST_N_N TM0_N TM1_N PD_N TRACK CLK RST_N TM0 TM1 PD bench_pins
+
+* CHANNELS
+* The steps at 29 and 49 us share their 1 ns ramp with the TRACK_N edge, so
+* the multiplexer moves within the pin inverter's delay of the hold edge. The
+* steps at 69 and 89 us follow the interface timing, 100 ns late, and give
+* the reference samples. Cycle 0 tracks 0.5 V, so every measured track phase
+* starts with a 0.4 V step and every ADC window with a 0.4 V kick.
+Vchannel SOURCE 0 pwl(0 0.5 9.1u 0.5 9.11u 0.1 29.001u 0.1 29.002u 0.5 49.001u 0.5 49.002u 0.1
++ 69.1u 0.1 69.11u 0.5 89.1u 0.5 89.11u 0.1)
+Xsource SOURCE VIN 0 bench_source
+
+* ADC
+Vacquire ACQ_S 0 pulse(0 {vdd} 9.1u 1n 1n 5.9u 20u)
+Xadc VOUT ACQ_S VDRV 0 bench_adc
+
+* DEVICE
+Xdut VDD 0 VIN VOUT ATB IREF TRACK CLK RST_N TM0 TM1 PD nonslew
+Xmeter ATB 0 bench_meter
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(source) v(vin) v(vout) v(track) v(xdut.xip.xcore.hold) v(xdut.xip.xcore.xswitch_gate)
+tran 100n 96u uic
+wrdata aperture.txt v(source) v(vin) v(xdut.xip.xcore.hold) v(vout) v(track) v(xdut.xip.xcore.xswitch_gate)
+.endc
+.end

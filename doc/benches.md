@@ -28,7 +28,10 @@ Every locked figure comes from one deck in benches/ (or the controller testbench
 | offset | TM 11 static for 50 us at 0.3 V, TRACK high and CLK low | offset_mv |
 | function | eight channels (0.1, 0.5, 0.3, 0.45, 0.15, 0.5, 0.1, 0.3 V) in normal mode | error_mv (worst held sample against its channel), switch_delay_ns (TRACK pin to the switch gate, both at mid-supply, worst edge) |
 | startup | VDD ramped over 10 us with PD high, PD released at 20 us, VIN 0.3 V | wake_us (release to the first held sample that stays within 0.4 mV of the last), powerdown_nw |
-| logic | tb/nonslew_ctrl_tb.sv in Icarus: every decode, normal holds, two extended holds in a row, leaving TM 10 and a reset inside a hold | failures, unknown_outputs |
+| psrr_sweep | AC from VDD to VOUT in through mode (TM 11 levels at the inputs of the IP's own kit buffers), 0.3 V in, ADC load and test bus on OUT, 1 kHz to 1 MHz | psrr_1k_db, psrr_10k_db, psrr_100k_db, through_offset_mv |
+| aperture | full-scale channel steps exactly at the TRACK pin's falling edge, each way, and the same steps 100 ns after the edge as references | edge_error_mv (worse direction), edge_error_rise_mv, edge_error_fall_mv, aperture_rise_mv, aperture_fall_mv (the part caused by stepping at the edge) |
+| logic | tb/nonslew_ctrl_tb.sv in Icarus: every decode, normal holds, two extended holds in a row, the count in CLK periods, leaving TM 10, a reset inside a hold and in a TM 10 track phase, and power-up in every TM with TRACK high and low, every output sampled every 50 ns | failures, unknown_outputs |
+| flow | flow/run.py: the kit's OpenROAD flow on nonslew_ctrl from the RTL, repaired and timed at the slow and fast Liberty corners with a 5% derate | route_violations, setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns |
 
 The noise figure is an estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so the clocked circuit's noise is taken from .noise in track plus kT/C. This counts the switch's share of kT/C twice, which errs on the safe side.
 
@@ -39,3 +42,15 @@ signoff/core.toml signs off the core alone. Its stability bench is the same deck
 ## Crossings
 
 `make crossings` runs the settle, stability, droop, monitor and function benches at the crossings of the specification's ranges that the sign-off corners leave out, from a configuration that nonslew/crossings.py writes into build/crossings with its own corners, and rewrites doc/crossings.md. It runs outside CI.
+
+## The controller's flow
+
+`make flow` (and the flow bench, once in each sign-off) runs the kit's stock OpenROAD flow on nonslew_ctrl from rtl/nonslew_ctrl.sv through Yosys's slang front end, in build/flow or in the bench's run folder. It repairs and reports at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 0.1 ns hold margin. The flow's own reports give only the worst slack over both corners, so flow/corner_slack.tcl runs in the final timing session, after extraction, and writes each corner's worst setup and hold slack on its own. flow/run.py fails when a step fails, when a report is missing or garbled, and when any log shows an SDC object that matched nothing.
+
+- CLK and TRACK are constrained as one tester timebase, with each TRACK edge 500 ns after a CLK rise.
+- The TRACK-gate latch input has a 400 ns budget from the CLK rise that launches it. Without it, STA lets the input borrow through the 12 us transparent phase. The setup slack of about 299 ns is this budget less the path, not a speed margin.
+- The first stage of the CK synchroniser is not timed, and neither is RST_N into the TRACK clock.
+- TM and RST_N settle 100 ns after a CLK rise.
+- The clock tree is built without insertion delay, because balancing behind the gates on TRACK inserted over 5000 delay buffers, and without a non-default rule, because repair after the tree stopped with ODB-0445.
+
+The route violation count is the router's DRC count plus the antenna nets. The controller's GDS gets no KLayout DRC or LVS here (the flow's `make lvs` fails as installed), no gate-level simulation and no equivalence check, and the analog benches run the RTL through d_cosim.

@@ -49,7 +49,8 @@ These were met while drawing the core's cells with the kit's PCells, each found 
 - **A mode entered during a hold acted on the edge before it.** The synchronised edge reached the counter two CLK periods after TRACK fell, so TM 10 entered in those two periods stretched the hold that had already begun. TM is now sampled in the same CLK periods as CK, and a count starts only when TM was 10 at the first sample after the edge.
 - **Extended hold of 152 us instead of 272 us.** The d_cosim input bridge had separate low and high thresholds, so every pin edge passed through an unknown level, and Verilog counted both 0 to X and X to 1 as rising edges of CLK. The count ran at twice the clock rate. The bridge now has a single threshold at mid-supply. The RTL testbench could not see this, and the exthold bench did.
 - **CK stuck low in TM 00 after an extended hold left with CLK stopped.** The count is cleared only on a CLK edge, so the latch kept the gate shut. The latch input now includes the live mode, and the testbench leaves TM 10 with CLK stopped.
-- **A runt CK pulse from a reset inside a stretched track phase.** Reset forced the latch open while TRACK was high. Reset no longer acts on the latch, which stays closed until TRACK falls, and the testbench resets in that phase.
+- **A runt CK pulse from a reset inside a stretched track phase.** Reset forced the latch open while TRACK was high. Under reset the latch now takes the mode's value, which is closed in TM 10, and the testbench resets in that phase.
+- **CK unknown under reset with TRACK high.** With reset kept off the latch, a power-up with TRACK high left the gate without a value, and CK was unknown in Icarus until TRACK fell. The old reset test started with TRACK low and could not see it. RST_N now opens the latch with a value that follows the mode, and the testbench powers up in every TM with TRACK high and low and samples every output every 50 ns.
 
 ## Benches
 
