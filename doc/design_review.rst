@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The multiplexer moved and the ADC switch closed at the TRACK pin edge, 1.5 to 3 ns before the switch opens, which puts 1.2 to 3.8 mV into a sample after a 0.4 V step.
      - high
      - The multiplexer advances and the ADC window opens 100 ns after the hold edge in every bench, more than 100 times the TRACK-to-gate delay.
-     - every transient deck in benches/; the function bench (error_mv, and switch_delay_ns of 0.45 to 0.85 ns on the extracted core)
+     - every transient deck in benches/; the function bench (error_mv, and switch_delay_ns of 0.45 to 0.85 ns on the extracted core); the aperture bench, which steps the channel exactly at the hold edge (stretch row hold_edge_stretch)
    * - R2
      - Settling judged against the output's own value at 6 us cannot fail, so a 1.3 us tail reads 5.5 us.
      - medium
@@ -115,8 +115,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - L1
      - The transistors' SFDR holds no noise, because devices are silent in an ngspice transient, so a model SFDR with seeded noise would miss the 3 dB agreement by about 12 dB.
      - high
-     - Open, with the model: its SFDR for the comparison is to be computed with noise off, and noise enters only its SNDR.
-     - not built (model_sfdr stands in signoff/pending)
+     - The model's SFDR for the comparison is computed with its noise off, and its noise (the .noise estimate of the buffer plus kT/C, as seeded Gaussian samples) enters only its SNDR over 4096 samples.
+     - model bench (sfdr_error_db, sndr_db), tests/test_model.py
    * - L2
      - With TRACK high while RST_N is low the TRACK-gate latch has no value and CK is unknown in Icarus. A closed reset value cuts a TM 00 track phase short and an open one gives the runt of C4.
      - high
@@ -135,8 +135,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - L5
      - The 128-sample transistor record in the model bench runs for 7 to 10 minutes, and a fault on that bench would rerun it after every other check.
      - medium
-     - Open: the record stays in a typical-only model bench, and a short second bench carries faults and quick rows.
-     - not built
+     - The record stays in the model bench, whose rows are at typical only, so it runs once in a sign-off. The short modelfit bench (the block simulations and the model's own figures, about 100 s a corner) carries the own row model_fit_sfdr and the planted boost-capacitor fault.
+     - model and modelfit benches, faults check (boost_capacitor_tenth)
    * - L6
      - The extracted core is flat, so the probes of the hold node and the switch gate (xcore.xswitch.gate) change name.
      - medium

@@ -18,7 +18,7 @@ The datasheet is doc/datasheet.md. The bench conventions are in doc/benches.md, 
 
 ## Results
 
-The core (switch, hold capacitor and buffer) is drawn by layout/nonslew_core.py and every row below simulates its Magic extraction. The bias, the test mux, the kit's cells and the controller stay schematic or RTL, so signoff's own table marks these rows "on the schematic". The figures come from `signoff run signoff/nonslew.toml` and `signoff run signoff/core.toml` inside .ci/run on a clean clone of commit 823b804. Worst is over the three corners, and over the fixed-seed samples where the row has them.
+The core (switch, hold capacitor and buffer) is drawn by layout/nonslew_core.py and every row below simulates its Magic extraction. The bias, the test mux, the kit's cells and the controller stay schematic or RTL, so signoff's own table marks these rows "on the schematic". The figures come from `signoff run signoff/nonslew.toml` and `signoff run signoff/core.toml` inside .ci/run on a clean clone of commit 60bfcef, where both printed SIGNOFF PASS. Worst is over the three corners, and over the fixed-seed samples where the row has them.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -42,9 +42,20 @@ The core (switch, hold capacitor and buffer) is drawn by layout/nonslew_core.py 
 | untrimmed offset, 30 mismatch samples | reported | -7.31 to 2.79 mV | typical | reported |
 | controller testbench failures | 0 | 0 | RTL | met |
 | controller outputs unknown after reset | 0 | 0 | RTL | met |
-| model SFDR against the transistors | at most 3 dB | | | not built, pending |
-| model SNDR over 4096 samples, stretch | at least 58 dB | | | not built |
-| controller flow: routing violations, setup and hold slack at slow and fast | 0, at least 0 ns | | | not built, pending |
+| model SFDR against the transistors (model 83.9 dB, transistors 83.4 dB) | at most 3 dB | 0.48 dB | typical | met |
+| model SNDR over 4096 samples, stretch | at least 58 dB | 59.4 dB | typical | met (stretch) |
+| controller flow, routing violations | 0 | 0 | RTL through the flow | met |
+| controller setup slack, 5% derate | at least 0 ns | 298.7 ns | slow | met |
+| controller hold slack, 5% derate | at least 0 ns | 0.100 ns | fast | met |
+
+The project adds rows of its own:
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| PSRR at 1 kHz in through mode, AC | at least 40 dB | 82.2 dB | fast | met |
+| model SFDR predicted from the block simulations | at least 60 dB | 83.9 dB | typical | met |
+| held-sample error for a full-scale step exactly at the hold edge, stretch | at most 4 mV | 1.16 mV | fast | met (stretch) |
+| power at every corner, stretch | at most 4 uW | 3.73 uW | fast | met (stretch) |
 
 The drawn core's own sign-off passes whole:
 
@@ -60,19 +71,24 @@ The drawn core's own sign-off passes whole:
 
 On the extracted core the settling stretch of 3 us is met at every corner, while the schematic missed it at typical (3.35 us). The schematic's tail came from the recovery after the ADC's kick: the boosted rising slew overshot by about 28 mV at 0.6 us, the opposite boost undershot to about -19 mV at 1.2 us, inside the WTA's dead zone, and the output then settled linearly with a time constant near 0.5 us. The extracted core of the same commit carries 59 fF of wiring on VOUT and 40 fF on the first-stage output, against the schematic's estimates of 10 and 5 fF. With them the end of the rising slew is slower (25 mV short of the final value at 0.6 us at typical, where the schematic had overshot by 28 mV), the WTA releases without an overshoot, and the opposite boost never fires. We have not separated the two loads' shares. The margin rests on that mechanism, so it is watched at the crossings (2.60 us worst, slow and hot).
 
-The startup figure is the first held sample after power-down is released, so 15 us is the shortest that the bench can report. The planted faults are the monitor unit's gate drawn onto the WTA bias line (caught by the monitor row) and the hold node drawn to the buffer's FB input (caught by LVS).
+The startup figure is the first held sample after power-down is released, so 15 us is the shortest that the bench can report.
+
+The model rows come from the numpy model in nonslew/model.py, whose parameters the model bench fits at the same corner from block simulations of the extracted core (a through-mode DC sweep with .noise and the loop gain, the WTA's tail current against its input difference, and seven normal cycles for pedestal, droop, tracking and the ADC's kick each way). The model's SFDR is computed with its noise off, because devices are silent in an ngspice transient, and its noise (the .noise estimate of the buffer plus kT/C) enters only the SNDR. Both spectra are set by the second harmonic, -83.9 dB in the model and -83.4 dB on the transistors, which comes from the buffer's square term. The controller's figures come from the kit's OpenROAD flow (flow/run.py), whose setup slack is the 400 ns budget of the TRACK-gate latch input less its path, and whose hold slack at fast equals the flow's 0.1 ns repair margin.
+
+Four faults are planted, each a patch applied to a copy: the monitor unit's gate drawn onto the WTA bias line (caught by the monitor row at every corner), the hold node drawn to the buffer's FB input (caught by LVS), the switch's boost capacitor drawn at a tenth of its area (caught by the modelfit row at slow, 48.8 dB), and an extended-hold count that ends one CLK period late (caught by the controller testbench's count check).
 
 ## Use
 
-`make` draws the core and runs the function bench at the typical corner, and writes build/plots/function_typical.png with VIN, HOLD and VOUT. `make gds` draws the core into build/gds/nonslew_core.gds from the kit's PCells and the layout scripts. `make test` runs what CI runs: the pytest tests of the measurement code and both sign-offs, `signoff run signoff/core.toml` (the drawn core's DRC, LVS, extraction, its phase margin and the own rule measurements) and `signoff run signoff/nonslew.toml` (every row of the specification on the extracted core). `make sim BENCH=settle CORNER=slow` runs one bench at one corner while designing, `make plots` renews the datasheet's plots, and `make crossings` reruns the crossings of the ranges and rewrites doc/crossings.md, outside CI.
+`make` draws the core and runs the function bench at the typical corner, and writes build/plots/function_typical.png with VIN, HOLD and VOUT. `make gds` draws the core into build/gds/nonslew_core.gds from the kit's PCells and the layout scripts. `make test` runs what CI runs: the pytest tests of the measurement code, the model and the flow's report reader, and both sign-offs, `signoff run signoff/core.toml` (the drawn core's DRC, LVS, extraction, its phase margin and the own rule measurements) and `signoff run signoff/nonslew.toml` (every row of the specification on the extracted core). `make sim BENCH=settle CORNER=slow` runs one bench at one corner while designing, `make flow` runs the controller's OpenROAD flow in build/flow, `make plots` renews the datasheet's plots, and `make crossings` reruns the crossings of the ranges and rewrites doc/crossings.md, outside CI.
 
-The project needs the sign-off command `signoff`, which is installed on the design machines. It runs the benches at the typical, slow and fast corners, with fixed-seed mismatch samples where a row asks for them, and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. Until every part is built the verdict is SIGNOFF OPEN, and signoff/pending lists each row and part that is not met or not built, with its reason.
+The project needs the sign-off command `signoff`, which is installed on the design machines. It runs the benches at the typical, slow and fast corners, with fixed-seed mismatch samples where a row asks for them, and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. A row or part that is not met or not built would stand in signoff/pending with its reason, and the verdict would be SIGNOFF OPEN. The list is empty at commit 60bfcef.
 
 ## Tools
 
 - ngspice 45 with XSPICE d_cosim, and Icarus Verilog 13 with the ngspice ivlng library
 - the IHP SG13G2 PDK under PDK_ROOT (sg13_lv devices, cap_cmim, rppd, sg13g2 standard cells at transistor level)
 - KLayout with the kit's DRC deck, Magic and Netgen, which signoff runs for DRC, LVS and extraction
+- OpenROAD-flow-scripts under FLOW_HOME with its ihp-sg13g2 platform, OpenROAD, and Yosys with read_slang built in, for the controller's flow
 - the kit's KLayout PCells, run through $PYTHON_EXE, which has the klayout module
 - Python 3 with numpy, matplotlib, pytest, gdstk and klayout, installed from PyPI by .ci/run
 - GNU make, installed by .ci/run
@@ -84,7 +100,8 @@ The project needs the sign-off command `signoff`, which is installed on the desi
 | blocks | one hand-written subcircuit per leaf, and the core, IP and top levels |
 | benches | plain ngspice decks, with the bench-side ADC load, sources and pin drivers in benches/lib |
 | rtl, tb | the controller, its d_cosim wrapper and its self-checking testbench |
-| nonslew | measurement code (settling, SFDR, sine fits, slopes, loop gain, noise) and plots |
+| flow | the controller's OpenROAD configuration, SDC and flow script |
+| nonslew | measurement code (settling, SFDR, sine fits, slopes, loop gain, noise), the numpy model and its benches, and plots |
 | sizing | gm/ID sweeps of the kit models and the sizing records of the switch and buffer |
 | layout | the core's gdstk scripts (one per cell and the assembly), the PCell loader, the own LU.b and wide-line spacing measurement, and the layout plot |
 | signoff | the two configurations, the locked limits and the pending list |

@@ -30,8 +30,12 @@ Every locked figure comes from one deck in benches/ (or the controller testbench
 | startup | VDD ramped over 10 us with PD high, PD released at 20 us, VIN 0.3 V | wake_us (release to the first held sample that stays within 0.4 mV of the last), powerdown_nw |
 | psrr_sweep | AC from VDD to VOUT in through mode (TM 11 levels at the inputs of the IP's own kit buffers), 0.3 V in, ADC load and test bus on OUT, 1 kHz to 1 MHz | psrr_1k_db, psrr_10k_db, psrr_100k_db, through_offset_mv |
 | aperture | full-scale channel steps exactly at the TRACK pin's falling edge, each way, and the same steps 100 ns after the edge as references | edge_error_mv (worse direction), edge_error_rise_mv, edge_error_fall_mv, aperture_rise_mv, aperture_fall_mv (the part caused by stepping at the edge) |
+| modelfit | nonslew/model_bench.py fit: three block decks of its own on the configured netlists (through-mode DC sweep with .noise, the loop gain and the core's input admittance; the WTA's tail current against INP minus FB with the loop open; seven normal cycles of the whole IP from 0.1 to 0.5 V for pedestal, droop, tracking and the ADC's kick each way), the model's parameters fitted from them, and the model's own figures | each parameter, sfdr_db (model, noise off, 128 samples), sndr_db (4096 samples, noise on, seed 1) |
+| model | nonslew/model_bench.py compare: the same, and the transistors on the sfdr bench's record, at typical only | as modelfit, and transistor_sfdr_db, sfdr_error_db |
 | logic | tb/nonslew_ctrl_tb.sv in Icarus: every decode, normal holds, two extended holds in a row, the count in CLK periods, leaving TM 10, a reset inside a hold and in a TM 10 track phase, and power-up in every TM with TRACK high and low, every output sampled every 50 ns | failures, unknown_outputs |
 | flow | flow/run.py: the kit's OpenROAD flow on nonslew_ctrl from the RTL, repaired and timed at the slow and fast Liberty corners with a 5% derate | route_violations, setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns |
+
+The model benches are commands that write their decks with signoff's header and netlist into their run folder, and read no file that another bench wrote. Each spectrum is written as model_spectrum.txt and transistor_spectrum.txt (bins 1 to 64 in dB below the largest bin) for the datasheet's plot.
 
 The noise figure is an estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so the clocked circuit's noise is taken from .noise in track plus kT/C. This counts the switch's share of kT/C twice, which errs on the safe side.
 

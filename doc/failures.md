@@ -58,4 +58,11 @@ These were met while drawing the core's cells with the kit's PCells, each found 
 - **The core's rule bench gave no figure in sign-off.** signoff voids a command bench that names no cell or never reads $SIGNOFF_NETLIST, and the first clean-clone run of the core's configuration failed there (4ccb4dd). The bench now names nonslew_core, and layout/rules.py reads the netlist to require that the GDS labels every port of the core, so the measured GDS is the judged circuit's.
 - **A 1 ns ideal delay in the controller path.** d_cosim delays its outputs by 1 ns unless told otherwise, which put about 0.9 ns more than the kit's gates between TRACK and the switch (the function bench read 1.25 to 1.51 ns). The model now sets a 100 ps delay, and the function bench reads 0.35 to 0.61 ns.
 - **Three times the CPU time from the test clock.** A running 1 MHz CLK cost about 45 time points per edge through its driver and bridge. The normal-mode benches hold CLK low.
+- **A false 40 dB of through-mode PSRR.** The first AC bench for PSRR against frequency ran the whole top level with the controller. d_cosim gives no levels in an operating point, so the switch and the WTA sat at a wrong DC point and the bench read about 40 dB at 1 kHz. The psrr_sweep deck now sets the TM 11 levels at the inputs of the IP's own kit buffers, as the stability deck does, and reads 82 to 87 dB.
 - **`$isunknown` in Icarus 13.** It returned true on a fully known vector inside the controller testbench, so every output read as unknown. The testbench uses the reduction-XOR test against `1'bx` instead.
+
+## Controller flow
+
+- **Over 5000 delay buffers in the clock tree.** The tree builder balanced latency behind the gates on TRACK (the latch enable, and CK into its synchroniser) and detailed placement then failed. The tree is built without insertion delay.
+- **ODB-0445 in repair after the tree.** Repair stopped until the tree was built without a non-default rule (`-apply_ndr none`).
+- **Zero setup slack at the TRACK-gate latch.** STA let the latch input borrow through the 12 us transparent phase of TRACK. The input now has a 400 ns budget from the CLK rise that launches it, so the slack shows how far the path is from that budget.
