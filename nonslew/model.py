@@ -5,15 +5,11 @@ import numbers
 import numpy as np
 
 from nonslew import measure
-
-US = 1e-6
+from nonslew.post import CYCLE, FIRST_EDGE, US, WINDOW_CLOSE
 
 # INTERFACE TIMING
-FIRST_EDGE = 9 * US
-CYCLE = 20 * US
 TRACK = 8 * US
 WINDOW_OPEN = 0.1 * US
-WINDOW_CLOSE = 6 * US
 CENTRE = 0.3            # middle of the 0.1 to 0.5 V input range
 TRACK_STEP = 50e-9
 

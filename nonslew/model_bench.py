@@ -8,8 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from nonslew import measure, model, post
-
-US = 1e-6
+from nonslew.post import US
 ROOT = Path(__file__).resolve().parents[1]
 
 # SINE RECORDS

@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from nonslew import measure  # noqa: E402
-from nonslew.post import loop_gain  # noqa: E402
+from nonslew.post import SETTLE_EVENTS, loop_gain  # noqa: E402
 
 US = 1e-6
 BAND_MV = 0.4
@@ -58,19 +58,18 @@ def loop_plot(folder, image, title, level="0.3"):
 def settle_plot(folders, image, title):
     """Output error after the ADC's kick, both steps of the settle bench, one line per corner."""
     figure, axes = plt.subplots(1, 2, figsize=(6.4, 3.0), dpi=100, sharey=True)
-    events = [(29 * US, "0.1 to 0.5 V"), (77 * US, "0.5 to 0.1 V")]
     for folder in folders:
         wave = measure.read_table(Path(folder) / "settle.txt")
         time = measure.column(wave, "time")
         out = measure.column(wave, "v(vout)")
         hold = measure.column(wave, "v(xdut.xip.xcore.hold)")
-        for panel, (edge, label) in zip(axes, events):
+        for panel, (edge, end, initial, final) in zip(axes, SETTLE_EVENTS):
             # reference as in the settle figure: HOLD plus the offset at the end of the hold
-            last = edge + 40 * US - 0.1 * US
+            last = end - 0.1 * US
             offset = measure.sample(time, out, last)[0] - measure.sample(time, hold, last)[0]
             span, error = measure.window(time, out - hold - offset, edge, edge + 8 * US)
             panel.plot((span - edge) / US, error * 1e3, label=Path(folder).name, linewidth=0.8)
-            panel.set_title(label, fontsize=8)
+            panel.set_title(f"{initial:g} to {final:g} V", fontsize=8)
     for panel in axes:
         for level in (-BAND_MV, BAND_MV):
             panel.axhline(level, color="grey", linewidth=0.5, linestyle="--")

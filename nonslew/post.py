@@ -26,6 +26,7 @@ SFDR_SAMPLES = 128
 PSRR_SAMPLES = 50
 PSRR_AMPLITUDE = 20e-3
 PSRR_FREQUENCY = 1e3
+SETTLE_EVENTS = [(29 * US, 69 * US, 0.1, 0.5), (77 * US, 117 * US, 0.5, 0.1)]  # edge, end, from, to
 APERTURE_LEVELS = [0.1, 0.5, 0.1, 0.5]  # held levels of the aperture bench's cycles 1 to 4
 APERTURE_SKEW = 0.2e-9
 
@@ -56,9 +57,8 @@ def settle():
     time = measure.column(wave, "time")
     out = measure.column(wave, "v(vout)")
     hold = measure.column(wave, "v(xdut.xip.xcore.hold)")
-    events = [(29 * US, 69 * US, 0.1, 0.5), (77 * US, 117 * US, 0.5, 0.1)]
     settling, error_6us, peaks = [], [], []
-    for edge, end, initial, final in events:
+    for edge, end, initial, final in SETTLE_EVENTS:
         # reference is the hold node plus the offset at the end of the long hold
         last = end - 0.1 * US
         offset = measure.sample(time, out, last)[0] - measure.sample(time, hold, last)[0]
