@@ -8,11 +8,19 @@ kit's strings ("2u"). Each GDS holds one flat cell of that name.
 
 import json
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
 sys.path[:0] = [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
+
+# The kit's PCell library writes each preprocessed module to a fixed name in the
+# temporary folder and deletes it after loading, so two runs at once (a fault's
+# copy beside another) delete each other's file; this run gets a folder of its own.
+PRIVATE = tempfile.mkdtemp(prefix="pcells-")
+tempfile.tempdir = PRIVATE
 
 import klayout.db as db  # noqa: E402
 
@@ -41,4 +49,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    finally:
+        shutil.rmtree(PRIVATE, ignore_errors=True)

@@ -79,7 +79,7 @@ Four faults are planted, each a patch applied to a copy: the monitor unit's gate
 
 ## Use
 
-`make` draws the core and runs the function bench at the typical corner, and writes build/plots/function_typical.png with VIN, HOLD and VOUT. `make gds` draws the core into build/gds/nonslew_core.gds from the kit's PCells and the layout scripts. `make test` runs what CI runs: the pytest tests of the measurement code, the model and the flow's report reader, and both sign-offs, `signoff run signoff/core.toml` (the drawn core's DRC, LVS, extraction, its phase margin and the own rule measurements) and `signoff run signoff/nonslew.toml` (every row of the specification on the extracted core). `make sim BENCH=settle CORNER=slow` runs one bench at one corner while designing, `make flow` runs the controller's OpenROAD flow in build/flow, `make plots` renews the datasheet's plots, and `make crossings` reruns the crossings of the ranges and rewrites doc/crossings.md, outside CI.
+`make` draws the core and runs the function bench at the typical corner, and writes build/plots/function_typical.png with VIN, HOLD and VOUT. `make gds` draws the core into build/gds/nonslew_core.gds from the kit's PCells and the layout scripts. `make test` runs what CI runs: the pytest tests of the measurement code, the model, the flow's report reader and the PCell loader, and both sign-offs, `signoff run signoff/core.toml` (the drawn core's DRC, LVS, extraction, its phase margin and the own rule measurements) and `signoff run signoff/nonslew.toml` (every row of the specification on the extracted core). `make sim BENCH=settle CORNER=slow` runs one bench at one corner while designing, `make flow` runs the controller's OpenROAD flow in build/flow, `make plots` renews the datasheet's plots, and `make crossings` reruns the crossings of the ranges and rewrites doc/crossings.md, outside CI.
 
 The project needs the sign-off command `signoff`, which is installed on the design machines. It runs the benches at the typical, slow and fast corners, with fixed-seed mismatch samples where a row asks for them, and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. A row or part that is not met or not built would stand in signoff/pending with its reason, and the verdict would be SIGNOFF OPEN. The list is empty at commit 60bfcef.
 
