@@ -10,6 +10,8 @@ import numpy as np
 from nonslew import measure, model, post
 from nonslew.post import US
 ROOT = Path(__file__).resolve().parents[1]
+CONTROLLER = ROOT / "build/rtl/nonslew_ctrl.vvp"
+CONTROLLER_CARD = "$ROOT/build/rtl/nonslew_ctrl.vvp"
 
 # SINE RECORDS
 SFDR_SAMPLES = 128
@@ -44,12 +46,18 @@ def includes(top_level):
              f".include {ROOT / 'blocks/nonslew_testmux.sp'}",
              f".include {Path(environment('PDK_ROOT')) / 'ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice'}"]
     if top_level:
-        # the controller's d_cosim card names its library under $ROOT
+        # ngspice lowercases the d_cosim card, path and all, so the controller's
+        # library is linked into the run folder under a lowercase name
         text = (ROOT / "blocks/nonslew_ip.sp").read_text()
-        if "$ROOT" not in text:
-            raise measure.MeasureError("blocks/nonslew_ip.sp no longer names $ROOT")
+        if CONTROLLER_CARD not in text:
+            raise measure.MeasureError(f"blocks/nonslew_ip.sp no longer names {CONTROLLER_CARD}")
+        if not CONTROLLER.is_file():
+            raise measure.MeasureError(f"{CONTROLLER} is missing: run make rtl")
+        link = folder / CONTROLLER.name
+        link.unlink(missing_ok=True)
+        link.symlink_to(CONTROLLER)
         ip = folder / "nonslew_ip.sp"
-        ip.write_text(text.replace("$ROOT", str(ROOT)))
+        ip.write_text(text.replace(CONTROLLER_CARD, f"./{CONTROLLER.name}"))
         lines += [f".include {ip}", f".include {ROOT / 'blocks/nonslew.sp'}"]
     lines.append(f".include {ROOT / 'benches/lib/interface.sp'}")
     return "\n".join(lines)
@@ -254,7 +262,8 @@ def run_folder():
 
 
 FAILURE = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted|timestep too small|"
-                     r"no such vector|cannot open", re.IGNORECASE | re.MULTILINE)
+                     r"no such vector|cannot open|unable to open|mismatched xspice",
+                     re.IGNORECASE | re.MULTILINE)
 
 
 def check_log(name, text):
@@ -275,10 +284,24 @@ def start(name, text):
 
 
 def finish(name, job):
+    # the log is read while ngspice runs, because a co-simulation that failed to
+    # load leaves ngspice running without end
     process, log = job
-    code = process.wait()
+    path = run_folder() / f"{name}.log"
+    while True:
+        try:
+            code = process.wait(timeout=2)
+            break
+        except subprocess.TimeoutExpired:
+            try:
+                check_log(name, path.read_text(errors="replace"))
+            except measure.MeasureError:
+                process.kill()
+                process.wait()
+                log.close()
+                raise
     log.close()
-    text = (run_folder() / f"{name}.log").read_text(errors="replace")
+    text = path.read_text(errors="replace")
     if code != 0:
         raise measure.MeasureError(f"{name}: ngspice exited with {code}")
     check_log(name, text)
@@ -468,12 +491,18 @@ def block_runs(beside=False):
     """The short decks, two at a time, or one at a time beside the long record."""
     if beside:
         simulate("model_cycles", cycles_deck())
-    else:
-        first = start("model_cycles", cycles_deck())
-    simulate("model_static", static_deck())
-    simulate("model_wta", wta_deck())
-    if not beside:
-        finish("model_cycles", first)
+        simulate("model_static", static_deck())
+        simulate("model_wta", wta_deck())
+        return
+    first = start("model_cycles", cycles_deck())
+    try:
+        simulate("model_static", static_deck())
+        simulate("model_wta", wta_deck())
+    except BaseException:
+        first[0].kill()
+        first[0].wait()
+        raise
+    finish("model_cycles", first)
 
 
 def held_record(params, frequency, count, seed=None):

@@ -351,6 +351,8 @@ def test_clean_log_passes():
     "doAnalyses: TRAN:  Timestep too small; time = 4.1e-05, timestep = 1.25e-20",
     "tran simulation(s) aborted",
     "Error on line 12 :",
+    "/run/build/rtl/nonslew_ctrl.vvp: Unable to open input file.",
+    "Instance: a.xdut.xip.actrl   Message: Warning: mismatched XSPICE/co-simulator input counts: 5/0.",
 ])
 def test_failed_log_fails(line):
     with pytest.raises(MeasureError, match="cycles"):
@@ -362,13 +364,29 @@ def test_record_deck_keeps_the_sfdr_conditions(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
     monkeypatch.setenv("PDK_ROOT", "/pdk")
+    controller = tmp_path / "build" / "nonslew_ctrl.vvp"
+    controller.parent.mkdir()
+    controller.write_text("")
+    monkeypatch.setattr(model_bench, "CONTROLLER", controller)
     deck = model_bench.record_deck()
     assert deck.splitlines()[0].startswith("nonslew sfdr")
     assert "blocks/nonslew_core.sp" not in deck
     assert ".include /run/header.spice" in deck and ".include /run/cells.spice" in deck
     assert "sin(0.3 0.2 1953.125)" in deck and "tran 100n 2576u uic" in deck
     assert "set num_threads=1" in deck
-    assert "$ROOT" not in (tmp_path / "nonslew_ip.sp").read_text()
+    card = (tmp_path / "nonslew_ip.sp").read_text()
+    assert "$ROOT" not in card and 'sim_args=["./nonslew_ctrl.vvp"]' in card
+    assert (tmp_path / "nonslew_ctrl.vvp").resolve() == controller
+
+
+def test_record_deck_needs_the_built_controller(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    monkeypatch.setattr(model_bench, "CONTROLLER", tmp_path / "missing.vvp")
+    with pytest.raises(MeasureError, match="make rtl"):
+        model_bench.record_deck()
 
 
 def test_environment_must_be_set(monkeypatch):

@@ -56,6 +56,7 @@ These were met while drawing the core's cells with the kit's PCells, each found 
 
 - **No operating point at the slow corner.** Gmin stepping, source stepping and the transient operating point all failed for the whole IP at ss and 0 C. Supplies now ramp from zero in 0.2 us and every transient starts with `uic`.
 - **A planted layout fault's build failed in sign-off.** The project's CI run of b48c832 failed (exit 2) because the boost-capacitor fault's `make gds` exited with an error, which is no catch. The kit's PCell library writes each preprocessed module to a fixed name in the temporary folder and deletes it after loading, so the two layout faults, built at the same time in their own copies, deleted each other's file (here, 6 of 60 runs failed in 30 concurrent pairs of `make gds`). layout/pcells.py now gives the library a temporary folder of its own (no failure in 40 pairs, the same core geometry), and tests/test_pcells.py blocks the shared name to show it.
+- **The model benches ran without end in a folder with capitals.** The first clean-clone run of d7b0c5b, in a temporary folder named with capitals, stopped both model benches at their 30-minute limit. ngspice lowercases the d_cosim card, path included, so the controller's library was not found, and ngspice went on without the controller and never ended. Earlier clean clones sat in lowercase folders. The model bench now links the library into its run folder under a lowercase name, as signoff does for its own benches, reads the ngspice log while it runs and stops on a co-simulation that failed to load (10 s to the error in a hand check with the link broken).
 - **The core's rule bench gave no figure in sign-off.** signoff voids a command bench that names no cell or never reads $SIGNOFF_NETLIST, and the first clean-clone run of the core's configuration failed there (4ccb4dd). The bench now names nonslew_core, and layout/rules.py reads the netlist to require that the GDS labels every port of the core, so the measured GDS is the judged circuit's.
 - **A 1 ns ideal delay in the controller path.** d_cosim delays its outputs by 1 ns unless told otherwise, which put about 0.9 ns more than the kit's gates between TRACK and the switch (the function bench read 1.25 to 1.51 ns). The model now sets a 100 ps delay, and the function bench reads 0.35 to 0.61 ns.
 - **Three times the CPU time from the test clock.** A running 1 MHz CLK cost about 45 time points per edge through its driver and bridge. The normal-mode benches hold CLK low.
