@@ -10,10 +10,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from nonslew import measure  # noqa: E402
-from nonslew.post import SETTLE_EVENTS, loop_gain  # noqa: E402
+from nonslew.post import (APERTURE_LEVELS, BAND, CYCLE, FIRST_EDGE,  # noqa: E402
+                          SETTLE_EVENTS, US, loop_gain)
 
-US = 1e-6
-BAND_MV = 0.4
+BAND_MV = BAND * 1e3
 PSRR_LIMIT_DB = 40
 
 
@@ -108,8 +108,11 @@ def aperture_plot(result, image, title):
     track = measure.column(wave, "v(track)")
     pins = measure.falling_crossings(time, track, track.max() / 2)
     figure, axes = plt.subplots(2, 2, figsize=(6.4, 4.4), dpi=100, sharex=True)
-    for column, (nominal, level, label) in enumerate([(29 * US, 0.1, "0.1 to 0.5 V"),
-                                                      (49 * US, 0.5, "0.5 to 0.1 V")]):
+    # the channel steps at the hold edges of cycles 1 and 2, from the held level to the next
+    for column in range(2):
+        nominal = FIRST_EDGE + (column + 1) * CYCLE
+        level, following = APERTURE_LEVELS[column], APERTURE_LEVELS[column + 1]
+        label = f"{level:g} to {following:g} V"
         edge = pins[np.argmin(np.abs(pins - nominal))]
         start, stop = edge - 2e-9, edge + 20e-9
         for name, node in (("source", "v(source)"), ("VIN", "v(vin)"), ("TRACK", "v(track)"),
