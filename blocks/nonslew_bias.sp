@@ -1,12 +1,13 @@
 .subckt nonslew_bias VDD VSS IREF PD IBT IB2 IBW IBPK
 
 * INPUT STACK
-* The reference drives 11 units against 5 per output. Its 100 MOhm shunt adds 5 to 11 nA
-* at the pin's 0.2 to 0.56 V, and a ratio of 2.2 centres the copies on 50 nA.
+* The reference drives 15 units against 7 per output. A ratio of 2.14 centres the copies on
+* 50 nA between a bare 100 nA (47 nA out) and the bench reference, whose 100 MOhm shunt adds
+* 5 to 11 nA at the pin's 0.2 to 0.56 V (53 nA out).
 * In power-down the stack stays on and the pin keeps its working voltage, so the
 * reference current still flows to VSS here and the mirror wakes in about 3 us.
 * 0.4 x 10 um units run at about 10 nA with the diode above 4 kT/q at ff 70 C and
-* 20 um2 per output, a compromise between matching and the charge the pin must refill.
+* 28 um2 per output, a compromise between matching and the charge the pin must refill.
 * 0.3 x 0.5 um cascodes hold each copy within 1% from 0.5 to 0.9 V.
 XMIC1 IREF IREF DIODE VSS sg13_lv_nmos w=0.3u l=0.5u
 XMIC2 IREF IREF DIODE VSS sg13_lv_nmos w=0.3u l=0.5u
@@ -19,6 +20,10 @@ XMIC8 IREF IREF DIODE VSS sg13_lv_nmos w=0.3u l=0.5u
 XMIC9 IREF IREF DIODE VSS sg13_lv_nmos w=0.3u l=0.5u
 XMIC10 IREF IREF DIODE VSS sg13_lv_nmos w=0.3u l=0.5u
 XMIC11 IREF IREF DIODE VSS sg13_lv_nmos w=0.3u l=0.5u
+XMIC12 IREF IREF DIODE VSS sg13_lv_nmos w=0.3u l=0.5u
+XMIC13 IREF IREF DIODE VSS sg13_lv_nmos w=0.3u l=0.5u
+XMIC14 IREF IREF DIODE VSS sg13_lv_nmos w=0.3u l=0.5u
+XMIC15 IREF IREF DIODE VSS sg13_lv_nmos w=0.3u l=0.5u
 XMIB1 DIODE DIODE VSS VSS sg13_lv_nmos w=0.4u l=10u
 XMIB2 DIODE DIODE VSS VSS sg13_lv_nmos w=0.4u l=10u
 XMIB3 DIODE DIODE VSS VSS sg13_lv_nmos w=0.4u l=10u
@@ -30,6 +35,10 @@ XMIB8 DIODE DIODE VSS VSS sg13_lv_nmos w=0.4u l=10u
 XMIB9 DIODE DIODE VSS VSS sg13_lv_nmos w=0.4u l=10u
 XMIB10 DIODE DIODE VSS VSS sg13_lv_nmos w=0.4u l=10u
 XMIB11 DIODE DIODE VSS VSS sg13_lv_nmos w=0.4u l=10u
+XMIB12 DIODE DIODE VSS VSS sg13_lv_nmos w=0.4u l=10u
+XMIB13 DIODE DIODE VSS VSS sg13_lv_nmos w=0.4u l=10u
+XMIB14 DIODE DIODE VSS VSS sg13_lv_nmos w=0.4u l=10u
+XMIB15 DIODE DIODE VSS VSS sg13_lv_nmos w=0.4u l=10u
 
 * POWER-DOWN SWITCHES
 * Minimum 0.13 um devices leak least at ff 70 C, and the lines carry no DC current.
@@ -47,11 +56,15 @@ XMTB2 IBT_MID GATE VSS VSS sg13_lv_nmos w=0.4u l=10u
 XMTB3 IBT_MID GATE VSS VSS sg13_lv_nmos w=0.4u l=10u
 XMTB4 IBT_MID GATE VSS VSS sg13_lv_nmos w=0.4u l=10u
 XMTB5 IBT_MID GATE VSS VSS sg13_lv_nmos w=0.4u l=10u
+XMTB6 IBT_MID GATE VSS VSS sg13_lv_nmos w=0.4u l=10u
+XMTB7 IBT_MID GATE VSS VSS sg13_lv_nmos w=0.4u l=10u
 XMTC1 IBT CASCODE IBT_MID VSS sg13_lv_nmos w=0.3u l=0.5u
 XMTC2 IBT CASCODE IBT_MID VSS sg13_lv_nmos w=0.3u l=0.5u
 XMTC3 IBT CASCODE IBT_MID VSS sg13_lv_nmos w=0.3u l=0.5u
 XMTC4 IBT CASCODE IBT_MID VSS sg13_lv_nmos w=0.3u l=0.5u
 XMTC5 IBT CASCODE IBT_MID VSS sg13_lv_nmos w=0.3u l=0.5u
+XMTC6 IBT CASCODE IBT_MID VSS sg13_lv_nmos w=0.3u l=0.5u
+XMTC7 IBT CASCODE IBT_MID VSS sg13_lv_nmos w=0.3u l=0.5u
 
 * SECOND STAGE OUTPUT
 XMSB1 IB2_MID GATE VSS VSS sg13_lv_nmos w=0.4u l=10u
@@ -59,11 +72,15 @@ XMSB2 IB2_MID GATE VSS VSS sg13_lv_nmos w=0.4u l=10u
 XMSB3 IB2_MID GATE VSS VSS sg13_lv_nmos w=0.4u l=10u
 XMSB4 IB2_MID GATE VSS VSS sg13_lv_nmos w=0.4u l=10u
 XMSB5 IB2_MID GATE VSS VSS sg13_lv_nmos w=0.4u l=10u
+XMSB6 IB2_MID GATE VSS VSS sg13_lv_nmos w=0.4u l=10u
+XMSB7 IB2_MID GATE VSS VSS sg13_lv_nmos w=0.4u l=10u
 XMSC1 IB2 CASCODE IB2_MID VSS sg13_lv_nmos w=0.3u l=0.5u
 XMSC2 IB2 CASCODE IB2_MID VSS sg13_lv_nmos w=0.3u l=0.5u
 XMSC3 IB2 CASCODE IB2_MID VSS sg13_lv_nmos w=0.3u l=0.5u
 XMSC4 IB2 CASCODE IB2_MID VSS sg13_lv_nmos w=0.3u l=0.5u
 XMSC5 IB2 CASCODE IB2_MID VSS sg13_lv_nmos w=0.3u l=0.5u
+XMSC6 IB2 CASCODE IB2_MID VSS sg13_lv_nmos w=0.3u l=0.5u
+XMSC7 IB2 CASCODE IB2_MID VSS sg13_lv_nmos w=0.3u l=0.5u
 
 * WTA OUTPUT
 XMWB1 IBW_MID GATE VSS VSS sg13_lv_nmos w=0.4u l=10u
@@ -71,11 +88,15 @@ XMWB2 IBW_MID GATE VSS VSS sg13_lv_nmos w=0.4u l=10u
 XMWB3 IBW_MID GATE VSS VSS sg13_lv_nmos w=0.4u l=10u
 XMWB4 IBW_MID GATE VSS VSS sg13_lv_nmos w=0.4u l=10u
 XMWB5 IBW_MID GATE VSS VSS sg13_lv_nmos w=0.4u l=10u
+XMWB6 IBW_MID GATE VSS VSS sg13_lv_nmos w=0.4u l=10u
+XMWB7 IBW_MID GATE VSS VSS sg13_lv_nmos w=0.4u l=10u
 XMWC1 IBW CASCODE IBW_MID VSS sg13_lv_nmos w=0.3u l=0.5u
 XMWC2 IBW CASCODE IBW_MID VSS sg13_lv_nmos w=0.3u l=0.5u
 XMWC3 IBW CASCODE IBW_MID VSS sg13_lv_nmos w=0.3u l=0.5u
 XMWC4 IBW CASCODE IBW_MID VSS sg13_lv_nmos w=0.3u l=0.5u
 XMWC5 IBW CASCODE IBW_MID VSS sg13_lv_nmos w=0.3u l=0.5u
+XMWC6 IBW CASCODE IBW_MID VSS sg13_lv_nmos w=0.3u l=0.5u
+XMWC7 IBW CASCODE IBW_MID VSS sg13_lv_nmos w=0.3u l=0.5u
 
 * WTA PEAK OUTPUT
 XMKB1 IBPK_MID GATE VSS VSS sg13_lv_nmos w=0.4u l=10u
@@ -83,10 +104,14 @@ XMKB2 IBPK_MID GATE VSS VSS sg13_lv_nmos w=0.4u l=10u
 XMKB3 IBPK_MID GATE VSS VSS sg13_lv_nmos w=0.4u l=10u
 XMKB4 IBPK_MID GATE VSS VSS sg13_lv_nmos w=0.4u l=10u
 XMKB5 IBPK_MID GATE VSS VSS sg13_lv_nmos w=0.4u l=10u
+XMKB6 IBPK_MID GATE VSS VSS sg13_lv_nmos w=0.4u l=10u
+XMKB7 IBPK_MID GATE VSS VSS sg13_lv_nmos w=0.4u l=10u
 XMKC1 IBPK CASCODE IBPK_MID VSS sg13_lv_nmos w=0.3u l=0.5u
 XMKC2 IBPK CASCODE IBPK_MID VSS sg13_lv_nmos w=0.3u l=0.5u
 XMKC3 IBPK CASCODE IBPK_MID VSS sg13_lv_nmos w=0.3u l=0.5u
 XMKC4 IBPK CASCODE IBPK_MID VSS sg13_lv_nmos w=0.3u l=0.5u
 XMKC5 IBPK CASCODE IBPK_MID VSS sg13_lv_nmos w=0.3u l=0.5u
+XMKC6 IBPK CASCODE IBPK_MID VSS sg13_lv_nmos w=0.3u l=0.5u
+XMKC7 IBPK CASCODE IBPK_MID VSS sg13_lv_nmos w=0.3u l=0.5u
 
 .ends nonslew_bias
