@@ -1,7 +1,9 @@
-"""Runs the short benches at the crossings of the supply, temperature and passive ranges.
+"""Runs the short benches at the crossings of the supply, temperature and passive ranges,
+and with the reference current at the ends of its range.
 
 python3 -m nonslew.crossings [--jobs N]
-writes build/crossings/crossings.toml, runs `signoff sim` on it and rewrites doc/crossings.md.
+writes build/crossings/crossings.toml and build/crossings/reference.toml, runs `signoff sim`
+on them and rewrites doc/crossings.md.
 """
 
 import argparse
@@ -14,6 +16,8 @@ from pathlib import Path
 CONFIG = Path("signoff/nonslew.toml")
 LIMITS = Path("signoff/nonslew.limits.toml")
 RUN_CONFIG = Path("build/crossings/crossings.toml")
+REFERENCE_CONFIG = Path("build/crossings/reference.toml")
+INTERFACE = Path("benches/lib/interface.sp")
 RECORD = Path("doc/crossings.md")
 
 # CROSSINGS
@@ -29,6 +33,13 @@ CROSSINGS = [
      {"process": "ss", "vdd": 1.08, "temp": 70, "res": "wcs", "cap": "wcs"}),
 ]
 BENCHES = ["stability", "settle", "droop", "monitor", "function"]
+
+# REFERENCE CURRENT
+# The bench reference keeps its 100 MOhm and 1 pF, and only its source current moves.
+# Power binds at typical alone, so it runs there.
+REFERENCE_SOURCE = "Iref VDD IREF 100n"
+REFERENCES = [("reference_70n", "70n"), ("reference_130n", "130n")]
+REFERENCE_RUNS = [(["stability", "settle"], ["slow", "fast"]), (["power"], ["typical"])]
 
 
 def toml_value(value):
@@ -49,24 +60,68 @@ def toml_table(header, table):
     return "\n".join(lines) + "\n"
 
 
-def run_config():
-    """The sign-off configuration's cells and benches at the crossings, with no rows."""
+def write_config(path, corners, benches):
+    """The sign-off configuration's cells with the given corners and benches, and no rows."""
     with CONFIG.open("rb") as handle:
         config = tomllib.load(handle)
     parts = [toml_table("", {"kind": "models", "kit": "ihp-sg13g2"}),
              toml_table("[models]", {"no_liberty": "crossing runs, judged in the record"})]
-    for name, _, corner in CROSSINGS:
-        parts.append(toml_table("[[corner]]", {"name": name, **corner}))
+    for corner in corners:
+        parts.append(toml_table("[[corner]]", corner))
     for key in ("library", "spice"):
         if key in config:
             parts.append(toml_table(f"[{key}]", config[key]))
     for cell in config.get("cell", []):
         parts.append(toml_table("[[cell]]", cell))
-    for bench in config["bench"]:
-        if bench["name"] in BENCHES:
-            parts.append(toml_table("[[bench]]", bench))
-    RUN_CONFIG.parent.mkdir(parents=True, exist_ok=True)
-    RUN_CONFIG.write_text("\n".join(parts))
+    parts += [toml_table("[[bench]]", bench) for bench in benches]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(parts))
+
+
+def signoff_benches():
+    with CONFIG.open("rb") as handle:
+        return {bench["name"]: bench for bench in tomllib.load(handle)["bench"]}
+
+
+def run_config():
+    corners = [{"name": name, **corner} for name, _, corner in CROSSINGS]
+    benches = signoff_benches()
+    write_config(RUN_CONFIG, corners, [benches[name] for name in BENCHES])
+
+
+def replaced(text, old, new, where):
+    if text.count(old) != 1:
+        raise SystemExit(f"crossings: {where} does not hold exactly one '{old}'")
+    return text.replace(old, new)
+
+
+def reference_config():
+    """Copies of the benches whose bench reference sources another current, at the sign-off
+    corners. Returns the bench names of each run in REFERENCE_RUNS order."""
+    with LIMITS.open("rb") as handle:
+        corners = tomllib.load(handle)["corner"]
+    benches, runs = [], []
+    sign_off = signoff_benches()
+    for folder, current in REFERENCES:
+        interface = RUN_CONFIG.parent / folder / INTERFACE.name
+        interface.parent.mkdir(parents=True, exist_ok=True)
+        interface.write_text(replaced(INTERFACE.read_text(), REFERENCE_SOURCE,
+                                      REFERENCE_SOURCE.replace("100n", current), str(INTERFACE)))
+    for names, corner_names in REFERENCE_RUNS:
+        run = []
+        for folder, _ in REFERENCES:
+            for name in names:
+                bench = dict(sign_off[name])
+                deck = Path(bench["deck"])
+                copy = RUN_CONFIG.parent / folder / deck.name
+                copy.write_text(replaced(deck.read_text(), f".include {INTERFACE}",
+                                         f".include {copy.parent / INTERFACE.name}", str(deck)))
+                bench["name"], bench["deck"] = f"{name}_{folder}", str(copy)
+                benches.append(bench)
+                run.append(bench["name"])
+        runs.append((run, corner_names))
+    write_config(REFERENCE_CONFIG, corners, benches)
+    return runs
 
 
 def limits():
@@ -78,18 +133,18 @@ def limits():
         if row.get("stretch") or "samples" in row:
             continue
         bench, figure = row["figure"].split(".")
-        if bench in BENCHES:
+        if bench in BENCHES or any(bench in names for names, _ in REFERENCE_RUNS):
             bounds[bench, figure] = (row.get("min"), row.get("max"), row.get("unit", ""))
     return bounds
 
 
-def parse(output):
+def parse(output, benches):
     """Figures from the lines `BENCH CORNER: name=value, ...` that signoff sim prints."""
     figures = {}
     pattern = re.compile(r"^(\w+) (\w+): (.*)$")
     for line in output.splitlines():
         match = pattern.match(line)
-        if not match or match.group(1) not in BENCHES:
+        if not match or match.group(1) not in benches:
             continue
         for item in match.group(3).split(", "):
             name, _, value = item.partition("=")
@@ -107,7 +162,16 @@ def revision():
     return head + (" with uncommitted changes" if dirty else "")
 
 
-def record(figures, netlists, run):
+def judge(value, low, high, unit):
+    """Shown value, limit and status of one figure against its bounds; the last is 1 for a miss."""
+    limit = f"at least {low} {unit}" if low is not None else f"at most {high} {unit}"
+    if value is None:
+        return "", limit, "no figure (the run failed)", 1
+    held = (low is None or value >= low) and (high is None or value <= high)
+    return f"{value:.4g} {unit}", limit, "met" if held else "missed", int(not held)
+
+
+def record(figures, reference_figures, netlists, run):
     bounds = limits()
     lines = [
         "# Crossings",
@@ -115,9 +179,9 @@ def record(figures, netlists, run):
         "We run the short benches at the crossings of the specification's ranges that the three "
         "sign-off corners leave out. Each figure is held to the bound of the specification's "
         "row on the same figure. The crossings are not part of CI; `make crossings` runs them "
-        f"again and rewrites this file. The table below was written by that target from the run "
+        f"again and rewrites this file. The tables below were written by that target from the run "
         f"of {run}. signoff's list of the cells simulated from SPICE netlists was \"{netlists}\", "
-        "and every other cell, the drawn core among them, came from its extracted layout.",
+        "and every other cell came from its extracted layout.",
         "",
         "| crossing | process, supply, temperature, passives |",
         "|---|---|",
@@ -129,21 +193,40 @@ def record(figures, netlists, run):
               "|---|---|---|---|---|---|"]
     missed = 0
     for (bench, figure), (low, high, unit) in sorted(bounds.items()):
+        if bench not in BENCHES:
+            continue
         for crossing, _, _ in CROSSINGS:
-            value = figures.get((bench, crossing, figure))
-            limit = f"at least {low} {unit}" if low is not None else f"at most {high} {unit}"
-            if value is None:
-                status = "no figure (the run failed)"
-                missed += 1
-                shown = ""
-            else:
-                held = (low is None or value >= low) and (high is None or value <= high)
-                status = "met" if held else "missed"
-                missed += not held
-                shown = f"{value:.4g} {unit}"
+            shown, limit, status, miss = judge(figures.get((bench, crossing, figure)), low, high, unit)
+            missed += miss
             lines.append(f"| {bench} | {crossing} | {figure} | {shown} | {limit} | {status} |")
+
+    lines += ["", "## Reference current", "",
+              "The same benches run with the bench reference's source at 70 and 130 nA in place "
+              "of 100 nA, with its 100 MOhm and 1 pF kept, at the sign-off corners named below.",
+              "", "| bench | corner | reference | figure | value | limit | status |",
+              "|---|---|---|---|---|---|---|"]
+    for names, corners in REFERENCE_RUNS:
+        for name in names:
+            for (bench, figure), (low, high, unit) in sorted(bounds.items()):
+                if bench != name:
+                    continue
+                for corner in corners:
+                    for folder, current in REFERENCES:
+                        value = reference_figures.get((f"{name}_{folder}", corner, figure))
+                        shown, limit, status, miss = judge(value, low, high, unit)
+                        missed += miss
+                        lines.append(f"| {bench} | {corner} | {current}A | {figure} | {shown} | "
+                                     f"{limit} | {status} |")
     RECORD.write_text("\n".join(lines) + "\n")
     return missed
+
+
+def simulate(config, benches, corners, jobs):
+    result = subprocess.run(["signoff", "sim", str(config), *benches, "--corner", ",".join(corners),
+                             "--samples", "0", "-j", str(jobs)], capture_output=True, text=True)
+    sys.stdout.write(result.stdout)
+    sys.stderr.write(result.stderr)
+    return result
 
 
 def main(argv=None):
@@ -152,19 +235,19 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     run_config()
-    corners = ",".join(name for name, _, _ in CROSSINGS)
-    result = subprocess.run(["signoff", "sim", str(RUN_CONFIG), *BENCHES, "--corner", corners,
-                             "--samples", "0", "-j", str(args.jobs)],
-                            capture_output=True, text=True)
-    sys.stdout.write(result.stdout)
-    sys.stderr.write(result.stderr)
+    runs = reference_config()
+    results = [simulate(RUN_CONFIG, BENCHES, [name for name, _, _ in CROSSINGS], args.jobs)]
+    reference_figures = {}
+    for names, corners in runs:
+        results.append(simulate(REFERENCE_CONFIG, names, corners, args.jobs))
+        reference_figures.update(parse(results[-1].stdout, names))
     netlists = "the schematic"
-    for line in result.stdout.splitlines():
+    for line in results[0].stdout.splitlines():
         if line.startswith("Not a sign-off."):
             netlists = line.removeprefix("Not a sign-off.").split(";")[0].strip().rstrip(".")
-    missed = record(parse(result.stdout), netlists, revision())
+    missed = record(parse(results[0].stdout, BENCHES), reference_figures, netlists, revision())
     print(f"crossings: {missed} figures missed or absent, recorded in {RECORD}")
-    return 1 if result.returncode or missed else 0
+    return 1 if any(result.returncode for result in results) or missed else 0
 
 
 if __name__ == "__main__":
