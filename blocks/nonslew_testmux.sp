@@ -25,7 +25,4 @@ XMMONN3 IMONN2 SMON ATB VSS sg13_lv_nmos w=0.15u l=0.13u
 * 0.5 um PMOS passes the monitor current at 0.6 V and leaks little at VSG = 0 when IMON sits at VDD
 XMMONP IMON SMONB ATB VDD sg13_lv_pmos w=1u l=0.5u
 
-* WIRING
-XCATB ATB VSS cparasitic c=10f
-
 .ends nonslew_testmux

@@ -15,17 +15,25 @@ RISER = 0.30        # Metal3 width
 SPAN = 0.38         # via pad
 
 
-def strip_x(length, index):
-    return 0.15 + index * (length + 0.38)
+NARROW = 0.3        # finger width below which the PCell draws 0.3 um contact pads
 
 
-def gate_x(length, index):
-    return 0.34 + length / 2 + index * (length + 0.38)
+def pitch(length, finger=NARROW):
+    """Strip to strip; a narrow finger's pads keep 0.07 um more from the gate on each side."""
+    return length + (0.44 if finger < NARROW else 0.38)
+
+
+def strip_x(length, index, finger=NARROW):
+    return 0.15 + index * pitch(length, finger)
+
+
+def gate_x(length, index, finger=NARROW):
+    return 0.34 + (0.03 if finger < NARROW else 0) + length / 2 + index * pitch(length, finger)
 
 
 def extent(unit):
-    _, _, length, fingers = unit
-    return 0.3 + fingers * (length + 0.38)
+    _, width, length, fingers = unit
+    return 0.3 + fingers * pitch(length, width / fingers)
 
 
 class Block:
@@ -163,13 +171,14 @@ class Row:
         """One device at the cursor, with its strips and gate wired. tie joins those strips to the gate."""
         _, width, length, fingers = self.block.units[name]
         block, x, finger = self.block, self.x, width / fingers
+        pad = max(finger, NARROW)       # far edge of the active, contact pads included
         block.place(name, x, self.y, self.flip)
 
         # SOURCES AND DRAINS
         for index, net in enumerate(strips):
             if net is None:
                 continue
-            x_strip = x + strip_x(length, index)
+            x_strip = x + strip_x(length, index, finger)
             if net == self.rail_net:
                 block.wire(kit.METAL1, [(x_strip, self.y), (x_strip, self.rail_y)], STUB)
                 continue
@@ -181,22 +190,23 @@ class Row:
         # GATE
         if gate is None and not tie:
             raise ValueError(f"{name} at x {x} has a floating gate")
-        first, last = x + gate_x(length, 0), x + gate_x(length, fingers - 1)
-        y_contact = self.at(finger + CONTACT_Y)
+        first, last = x + gate_x(length, 0, finger), x + gate_x(length, fingers - 1, finger)
+        y_contact = self.at(pad + CONTACT_Y)
         for index in range(fingers):
-            x_gate = x + gate_x(length, index)
+            x_gate = x + gate_x(length, index, finger)
             block.rect(kit.GATPOLY, x_gate - length / 2, self.at(finger),
-                       x_gate + length / 2, self.at(finger + 0.55))
+                       x_gate + length / 2, self.at(pad + 0.55))
             kit.poly_contact(block.cell, x_gate, y_contact)
         if fingers > 1:
-            block.rect(kit.GATPOLY, first, self.at(finger + 0.25), last, self.at(finger + 0.55))
-            block.rect(kit.METAL1, first - 0.155, self.at(finger + 0.245), last + 0.155, self.at(finger + 0.555))
+            block.rect(kit.GATPOLY, first, self.at(pad + 0.25), last, self.at(pad + 0.55))
+            block.rect(kit.METAL1, first - 0.155, self.at(pad + 0.245), last + 0.155, self.at(pad + 0.555))
         for index in tie:
-            x_strip = x + strip_x(length, index)
-            nearest = min(range(fingers), key=lambda one: abs(gate_x(length, one) - strip_x(length, index)))
-            block.rect(kit.METAL1, x_strip - 0.08, self.at(finger), x_strip + 0.08, self.at(finger + 0.555))
-            block.rect(kit.METAL1, x_strip, self.at(finger + 0.245), x + gate_x(length, nearest),
-                       self.at(finger + 0.555))
+            x_strip = x + strip_x(length, index, finger)
+            nearest = min(range(fingers),
+                          key=lambda one: abs(gate_x(length, one, finger) - strip_x(length, index, finger)))
+            block.rect(kit.METAL1, x_strip - 0.08, self.at(pad), x_strip + 0.08, self.at(pad + 0.555))
+            block.rect(kit.METAL1, x_strip, self.at(pad + 0.245), x + gate_x(length, nearest, finger),
+                       self.at(pad + 0.555))
         if gate is not None:
             end = self.tracks["gate", gate]
             block.wire(kit.METAL1, [(first, y_contact), (first, end)], STUB)
