@@ -19,7 +19,7 @@ build/plots/function_$(CORNER).png: rtl gds
 CORNERS := typical slow fast
 PLOTS := doc/plots/function_typical.png doc/plots/loop_gain_typical.png doc/plots/core_layout.png \
 	doc/plots/settle_corners.png doc/plots/psrr_corners.png doc/plots/hold_edge_typical.png \
-	doc/plots/spectrum_typical.png
+	doc/plots/spectrum_typical.png doc/plots/bias_layout.png
 
 plots: $(PLOTS)
 
@@ -34,6 +34,9 @@ doc/plots/loop_gain_typical.png: rtl gds
 
 doc/plots/core_layout.png: gds
 	$(PYTHON) layout/plot.py build/gds/nonslew_core.gds $@ --title "nonslew_core as drawn"
+
+doc/plots/bias_layout.png: gds
+	$(PYTHON) layout/plot.py build/gds/nonslew_bias.gds $@ --title "nonslew_bias as drawn" --bands 4
 
 doc/plots/settle_corners.png: rtl gds
 	signoff sim $(CONFIG) settle --corner typical,slow,fast -j 2 --samples 0
@@ -59,6 +62,7 @@ doc/plots/spectrum_typical.png: rtl gds
 # always redrawn, because a planted layout fault patches the script in a copy
 gds:
 	$(PYTHON) layout/nonslew_core.py
+	$(PYTHON) layout/bias.py
 
 # CONTROLLER
 rtl: build/rtl/nonslew_ctrl.vvp

@@ -32,6 +32,7 @@ def main():
     parser.add_argument("gds")
     parser.add_argument("png")
     parser.add_argument("--title")
+    parser.add_argument("--bands", type=int, default=1, help="x ranges of a long cell, stacked")
     args = parser.parse_args()
 
     if not Path(args.gds).is_file():
@@ -56,36 +57,45 @@ def main():
               for layer, polygons in pieces.items()}
 
     (x0, y0), (x1, y1) = box
-    margin = 0.03 * max(x1 - x0, y1 - y0)
+    span = (x1 - x0) / args.bands
+    margin = 0.03 * max(span, y1 - y0)
     height = WIDTH_INCHES * min(max((y1 - y0) / (x1 - x0), 0.4), 1.6)
-    figure, axes = plt.subplots(figsize=(WIDTH_INCHES, height), dpi=DPI)
+    if args.bands > 1:
+        # every band as wide as the page, with room for its axis and the legend below
+        height = args.bands * (WIDTH_INCHES * (y1 - y0 + 2 * margin) / (span + 2 * margin) + 0.5) + 0.9
+    figure, panels = plt.subplots(args.bands, 1, figsize=(WIDTH_INCHES, height), dpi=DPI, squeeze=False)
 
-    # LAYERS
-    legend = []
-    for name, layer, colour, filled in LAYERS:
-        if layer not in shapes:
-            continue
-        if filled:
-            collection = PolyCollection(shapes[layer], facecolor=colour, edgecolor=colour,
-                                        alpha=0.45, linewidth=0.3)
-        else:
-            collection = PolyCollection(shapes[layer], facecolor="none", edgecolor=colour,
-                                        linewidth=1.0, linestyle="--")
-        axes.add_collection(collection)
-        legend.append(Patch(facecolor=colour if filled else "none", edgecolor=colour,
-                            alpha=0.6 if filled else 1.0, label=name))
+    for band, axes in enumerate(panels[:, 0]):
+        # LAYERS
+        legend = []
+        for name, layer, colour, filled in LAYERS:
+            if layer not in shapes:
+                continue
+            if filled:
+                collection = PolyCollection(shapes[layer], facecolor=colour, edgecolor=colour,
+                                            alpha=0.45, linewidth=0.3)
+            else:
+                collection = PolyCollection(shapes[layer], facecolor="none", edgecolor=colour,
+                                            linewidth=1.0, linestyle="--")
+            axes.add_collection(collection)
+            legend.append(Patch(facecolor=colour if filled else "none", edgecolor=colour,
+                                alpha=0.6 if filled else 1.0, label=name))
 
-    # FRAME
-    axes.set_xlim(x0 - margin, x1 + margin)
-    axes.set_ylim(y0 - margin, y1 + margin)
-    axes.set_aspect("equal")
+        # FRAME
+        axes.set_xlim(x0 + band * span - margin, x0 + (band + 1) * span + margin)
+        axes.set_ylim(y0 - margin, y1 + margin)
+        axes.set_aspect("equal")
+        axes.set_ylabel("y (um)")
+        axes.grid(True, linewidth=0.3, alpha=0.5)
     axes.set_xlabel("x (um)")
-    axes.set_ylabel("y (um)")
-    axes.grid(True, linewidth=0.3, alpha=0.5)
-    axes.legend(handles=legend, loc="upper left", bbox_to_anchor=(1.01, 1.0), fontsize=8,
-                frameon=False)
-    axes.set_title(args.title or top.name)
-    figure.tight_layout()
+    panels[0, 0].set_title(args.title or top.name)
+    if args.bands > 1:
+        figure.legend(handles=legend, loc="lower center", ncol=len(legend), fontsize=8, frameon=False)
+        figure.tight_layout(rect=(0, 0.06, 1, 1))
+    else:
+        axes.legend(handles=legend, loc="upper left", bbox_to_anchor=(1.01, 1.0), fontsize=8,
+                    frameon=False)
+        figure.tight_layout()
 
     Path(args.png).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(args.png, dpi=DPI)
