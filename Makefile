@@ -19,7 +19,7 @@ build/plots/function_$(CORNER).png: rtl gds
 CORNERS := typical slow fast
 PLOTS := doc/plots/function_typical.png doc/plots/loop_gain_typical.png doc/plots/core_layout.png \
 	doc/plots/settle_corners.png doc/plots/psrr_corners.png doc/plots/hold_edge_typical.png \
-	doc/plots/spectrum_typical.png doc/plots/testmux_layout.png
+	doc/plots/spectrum_typical.png doc/plots/bias_layout.png doc/plots/testmux_layout.png
 
 plots: $(PLOTS)
 
@@ -34,6 +34,9 @@ doc/plots/loop_gain_typical.png: rtl gds
 
 doc/plots/core_layout.png: gds
 	$(PYTHON) layout/plot.py build/gds/nonslew_core.gds $@ --title "nonslew_core as drawn"
+
+doc/plots/bias_layout.png: gds
+	$(PYTHON) layout/plot.py build/gds/nonslew_bias.gds $@ --title "nonslew_bias as drawn" --bands 4
 
 doc/plots/testmux_layout.png: gds
 	$(PYTHON) layout/plot.py build/gds/nonslew_testmux.gds $@ --title "nonslew_testmux as drawn"
@@ -58,10 +61,11 @@ doc/plots/spectrum_typical.png: rtl gds
 	$(PYTHON) -m nonslew.plot spectrum $(SIM).model/spec/model/typical $@ \
 		--title "held-sample spectrum, 0.4 Vpp at 1953 Hz, extracted core, typical"
 
-# CORE LAYOUT
-# always redrawn, because a planted layout fault patches the script in a copy
+# LAYOUTS
+# always redrawn, because a planted layout fault patches a script in a copy
 gds:
 	$(PYTHON) layout/nonslew_core.py
+	$(PYTHON) layout/bias.py
 	$(PYTHON) layout/testmux.py
 
 # CONTROLLER
