@@ -103,10 +103,12 @@ sim: rtl gds
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# both configurations run even when the first fails
+# every configuration runs even when one before it fails
+BLOCKS := signoff/core.toml signoff/bias.toml signoff/testmux.toml
+
 signoff: rtl gds
-	status=0; signoff run signoff/core.toml || status=$$?; \
-	signoff run $(CONFIG) || status=$$?; exit $$status
+	status=0; for config in $(BLOCKS) $(CONFIG); do signoff run $$config || status=$$?; done; \
+	exit $$status
 
 test: pytest signoff
 
