@@ -36,7 +36,7 @@ doc/plots/core_layout.png: gds
 	$(PYTHON) layout/plot.py build/gds/nonslew_core.gds $@ --title "nonslew_core as drawn"
 
 doc/plots/bias_layout.png: gds
-	$(PYTHON) layout/plot.py build/gds/nonslew_bias.gds $@ --title "nonslew_bias as drawn" --bands 4
+	$(PYTHON) layout/plot.py build/gds/nonslew_bias.gds $@ --title "nonslew_bias as drawn"
 
 doc/plots/testmux_layout.png: gds
 	$(PYTHON) layout/plot.py build/gds/nonslew_testmux.gds $@ --title "nonslew_testmux as drawn"

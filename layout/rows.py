@@ -1,3 +1,4 @@
+import math
 from collections import defaultdict
 
 import gdstk
@@ -214,3 +215,101 @@ class Row:
             block.track(gate, first, end)
 
         self.x, self.gap = x + extent(self.block.units[name]) + gap, gap
+
+
+# TURNED DEVICES
+TAP_GAP = 0.60      # active end to the tap strip below
+SIDE_PAD = 0.26     # active edge to the gate contact, where its via pad clears the strips
+END_PAD = 0.49      # active end to the nearest gate contact centre
+
+
+class TurnedRow:
+    """Single-finger NMOS turned by 90 degrees and centred on one pitch, so that a long channel runs across
+    the row. The source strip is at the bottom and runs down in Metal1 to its track or to the tap strip, the
+    drain strip runs up to its track, and the gate is contacted beside the active, where a gate track crosses
+    the devices in Metal2. y is the lower active edge, height the active's length and x the first centre.
+    Two rows may share the tracks between them."""
+
+    def __init__(self, block, y, height, below=(), above=(), gates=None, rail=None, x=0.0, pitch=1.2):
+        self.block, self.y, self.height, self.pitch = block, y, height, pitch
+        self.x = x
+        self.edges = []
+        self.tracks = {}
+        for index, group in enumerate(below):
+            for net in group.split():
+                self.tracks["below", net] = y - FIRST - index * PITCH
+        for index, group in enumerate(above):
+            for net in group.split():
+                self.tracks["above", net] = y + height + FIRST + index * PITCH
+        for net, offset in (gates or {}).items():
+            self.tracks["gate", net] = y + offset
+        self.outer = y + height + FIRST + (len(above) - 1) * PITCH
+        self.kind, self.rail_net = rail or (None, None)
+        low = y - FIRST - (len(below) - 1) * PITCH - RAIL_GAP if below else y - TAP_GAP
+        self.rail_y = low - 0.5
+
+    def strip(self, net):
+        side = "above" if ("above", net) in self.tracks else "below"
+        return (self.tracks[side, net], 2)
+
+    def gate(self, net):
+        return (self.tracks["gate", net], 2)
+
+    def rail(self):
+        return (self.rail_y, 1)
+
+    def beyond(self):
+        """Baseline of a row above whose lower tracks are this row's upper tracks."""
+        return self.outer + FIRST
+
+    def close(self, begin=None, end=None):
+        """The tap strip below the devices placed so far."""
+        if self.kind != "ptap1":
+            raise ValueError("a turned row holds NMOS on a ptap1 strip")
+        x0 = self.edges[0][0] - 0.3 if begin is None else begin
+        x1 = self.edges[-1][1] + 0.3 if end is None else end
+        self.block.place(self.block.tap(self.kind, x1 - x0), x0, self.rail_y - 0.5)
+
+    def device(self, name, strips, gate=None, tie=()):
+        """One device centred at the cursor, its source strip first. tie joins those strips to the gate."""
+        _, width, length, fingers = self.block.units[name]
+        if fingers != 1:
+            raise ValueError(f"{name} has {fingers} fingers, and a turned device has one")
+        block, x = self.block, self.x
+        left = x - width / 2
+        block.place(name, left + width, self.y, rotation=math.pi / 2)
+        ends = [self.y + 0.15, self.y + self.height - 0.15]
+
+        # SOURCE AND DRAIN
+        for side, net, y_strip in zip(("below", "above"), strips, ends):
+            if net is None:
+                continue
+            if side == "below" and net == self.rail_net:
+                block.wire(kit.METAL1, [(x, y_strip), (x, self.rail_y)], STUB)
+                continue
+            end = self.tracks[side, net]
+            block.wire(kit.METAL1, [(x, y_strip), (x, end)], STUB)
+            block.via(x, end, 1, 2)
+            block.track(net, x, end)
+
+        # GATE
+        # A tied gate is contacted at the end nearest its strip, or midway when both strips are tied.
+        if gate is None and not tie:
+            raise ValueError(f"{name} at x {x} has a floating gate")
+        low, high = self.y + END_PAD, self.y + self.height - END_PAD
+        if gate is not None:
+            y_gate = self.tracks["gate", gate]
+            if not low <= y_gate <= high:
+                raise ValueError(f"gate track {gate} misses the poly of {name}")
+        else:
+            y_gate = {(0,): low, (1,): high}.get(tuple(sorted(tie)), (low + high) / 2)
+        x_gate = left + width + SIDE_PAD
+        kit.poly_contact(block.cell, x_gate, y_gate)
+        for index in tie:
+            block.rect(kit.METAL1, x, ends[index], x_gate + 0.155, y_gate)
+        if gate is not None:
+            block.via(x_gate, y_gate, 1, 2)
+            block.track(gate, x_gate, y_gate)
+
+        self.edges.append((left - 0.18, x_gate + 0.19))
+        self.x = x + self.pitch
