@@ -50,11 +50,16 @@ op
 let through_offset_mv = (v(vout) - v(vin)) * 1e3
 print through_offset_mv
 
-ac dec 20 1k 1meg
+ac dec 20 1k 10meg
 let rejection_db = -db(v(vout))
 wrdata psrr_sweep.txt rejection_db
 meas ac psrr_1k_db find rejection_db at=1k
 meas ac psrr_10k_db find rejection_db at=10k
 meas ac psrr_100k_db find rejection_db at=100k
+meas ac psrr_1meg_db find rejection_db at=1meg
+meas ac psrr_min_db min rejection_db from=1k to=10meg
+meas ac psrr_min_hz min_at rejection_db from=1k to=10meg
+let psrr_min_khz = psrr_min_hz / 1e3
+print psrr_min_khz
 .endc
 .end

@@ -93,6 +93,42 @@ XP27 OUT IB2 VDD VDD sg13_lv_pmos w=2u l=2u
 XP28 OUT IB2 VDD VDD sg13_lv_pmos w=2u l=2u
 XP29 OUT IB2 VDD VDD sg13_lv_pmos w=2u l=2u
 
+* PULL-UP GATE DECOUPLING
+* IB2 carries the bias mirror's current, which the reference's capacitance to VDD
+* modulates above 100 kHz, so the pull-up's gate is held to VDD by XCD. XSC opens
+* while the pull-up is boosted, so the boost moves IB2 alone, and on release XCD
+* puts back the quiescent level it kept.
+XCD DECAP VDD cap_cmim w=51.6u l=51.6u
+XSC0 IB2 DECOFF DECAP VDD sg13_lv_pmos w=0.5u l=0.5u
+XSC1 IB2 DECOFF DECAP VDD sg13_lv_pmos w=0.5u l=0.5u
+XSC2 IB2 DECOFF DECAP VDD sg13_lv_pmos w=0.5u l=0.5u
+XSC3 IB2 DECOFF DECAP VDD sg13_lv_pmos w=0.5u l=0.5u
+* WINUPB falls only to about 0.4 V in a boost, so an inverter would leave XSC half on.
+* XDP against the 10 nA of XDN turns XSC off as WINUPB leaves VDD, before XSP
+* conducts. XDN closes XSC again about 1 us after the boost, once IB2 has
+* recovered on its own, so that XCD and IB2 share little charge.
+XDP DECOFF WINUPB VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+* XLK, just above threshold, gives DECAP a DC level while a boost is held, without
+* which the stability bench's operating point fails. Its nanoamps move XCD by under
+* a millivolt in a real boost.
+XLK DECAP VDD IB2 VSS sg13_lv_nmos w=0.3u l=5u
+XDN DECOFF PEAKREF VSS VSS sg13_lv_nmos w=0.5u l=2u
+
+* DECOUPLING CHARGE AT WAKE
+* XCD starts from 0 V after power-down, which the 50 nA bias alone would take
+* tens of microseconds to charge. Until two pull-up units on IB2 carry more than
+* the 10 nA of XDL, XSW keeps XCD on IB2 through the boosts as well, so the
+* limiter charges it. A boost lowers IB2, which only holds XSW further off.
+* The 0.5 um units fit the control row and have the pull-up's W/L.
+XSW0 IB2 CHARGED DECAP VDD sg13_lv_pmos w=0.5u l=0.5u
+XSW1 IB2 CHARGED DECAP VDD sg13_lv_pmos w=0.5u l=0.5u
+XSW2 IB2 CHARGED DECAP VDD sg13_lv_pmos w=0.5u l=0.5u
+XSW3 IB2 CHARGED DECAP VDD sg13_lv_pmos w=0.5u l=0.5u
+XDT0 CHARGED IB2 VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+XDT1 CHARGED IB2 VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+XDL CHARGED PEAKREF VSS VSS sg13_lv_nmos w=0.5u l=2u
+XOC CHARGED PD VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+
 * COMPENSATION
 * Cc of 1.5 pF against the 250 nA tail keeps the crossover near 380 kHz and lowers kT/Cc noise.
 * Rz of 120 squares (31 kOhm, about 1.3/gm2) moves the zero into the left half plane and

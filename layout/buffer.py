@@ -14,6 +14,7 @@ UNITS = {
     "buf_mirror": ("nmos", 2.5, 2, 1),
     "buf_pullup": ("pmos", 30, 2, 15),
     "buf_pullup_diode": ("pmos", 2, 2, 1),
+    "buf_decouple": ("pmos", 2, 0.5, 4),
     "buf_wta_five": ("pmos", 5, 2, 5),
     "buf_wta_four": ("pmos", 4, 2, 4),
     "buf_wta_one": ("pmos", 1, 2, 1),
@@ -28,10 +29,12 @@ UNITS = {
     "buf_force": ("nmos", 0.3, 1, 1),
     "buf_nlogic": ("nmos", 0.5, 0.5, 1),
     "buf_discharge": ("nmos", 1, 0.5, 1),
+    "buf_leak": ("nmos", 0.3, 5, 1),
 }
 PASSIVES = {
     "buf_cc": ("cmim", {"w": "31.6u", "l": "31.6u"}),
     "buf_kc": ("cmim", {"w": "12u", "l": "12u"}),
+    "buf_cd": ("cmim", {"w": "51.6u", "l": "51.6u"}),
     "buf_rz": ("rppd", {"w": "0.5u", "l": "60u", "b": "0"}),
 }
 
@@ -136,8 +139,9 @@ def draw(labels=True):
     comparator.close(begin=5.1)
 
     # LIMITER AND NMOS CONTROL
-    limiter = Row(block, limiter_y, 0.5, strips=["VDD LIMTAIL", "WINUP", "WINDOWN", "WENB PDB", "PEAKREF"],
-                  gates=["PEAKREF WFORCE", "WFORCEFB WEN", "WENB", "PD"], rail=("ptap1", "VSS"), x=left)
+    limiter = Row(block, limiter_y, 0.5, strips=["VDD LIMTAIL", "WINUP DECOFF", "WINDOWN CHARGED", "WENB PDB DECAP",
+                                                    "PEAKREF IB2"],
+                  gates=["PEAKREF WFORCE", "WFORCEFB WEN", "WENB VDD", "PD"], rail=("ptap1", "VSS"), x=left)
     limiter.device("buf_force", ["VDD", "WINUP"], "WFORCE")
     limiter.device("buf_force", ["VDD", "WINDOWN"], "WFORCEFB")
     limiter.device("buf_nlogic", ["VSS", "WINUP"], "WENB")
@@ -148,17 +152,33 @@ def draw(labels=True):
     limiter.device("buf_nlogic", ["VSS", "WINUP"], "PD")
     limiter.device("buf_nlogic", ["VSS", "WINDOWN"], "PD")
     limiter.device("buf_limit_tail", ["VSS", "LIMTAIL"] * 15 + ["VSS"], "PEAKREF")
+    limiter.device("buf_comparator_one", ["VSS", "DECOFF"], "PEAKREF")
+    limiter.device("buf_comparator_one", ["VSS", "CHARGED"], "PEAKREF")
+    limiter.device("buf_nlogic", ["VSS", "CHARGED"], "PD")
+    limiter.device("buf_leak", ["DECAP", "IB2"], "VDD")
     limiter.close(begin=5.1, end=110.0)
 
     # PMOS CONTROL
-    control = Row(block, control_y, 0.5, strips=["IBW", "WINUPB", "WINDOWNB", "IBT IBPK", "IB2", "WENB", "PDB"],
-                  gates=["WEN PDB", "PD"], flip=True, rail=("ntap1", "VDD"), x=left)
+    control = Row(block, control_y, 0.5, strips=["IBW DECOFF", "WINUPB", "WINDOWNB", "IBT IBPK DECAP", "IB2", "WENB",
+                                                 "PDB CHARGED"],
+                  gates=["WEN PDB WINUPB CHARGED", "PD DECOFF IB2"], flip=True, rail=("ntap1", "VDD"), x=left)
     for drain in ("IBW", "WINUPB", "WINDOWNB", "WENB"):
         control.device("buf_plogic", ["VDD", drain], "WEN")
     control.device("buf_plogic", ["VDD", "PDB"], "PD")
     for drain in ("IBT", "IB2", "IBW", "IBPK", "WINUPB", "WINDOWNB"):
         control.device("buf_plogic", ["VDD", drain], "PDB")
-    control.close(begin=4.4)
+
+    # PULL-UP GATE DECOUPLING
+    # The switches and the detector continue the control row past the WINUPB riser, and its tap strip runs on
+    # to the decoupling capacitor, whose bottom plate it feeds.
+    cd_x = 120.0
+    control.x = 61.0
+    control.device("buf_plogic", ["VDD", "DECOFF"], "WINUPB")
+    control.device("buf_decouple", ["IB2", "DECAP", "IB2", "DECAP", "IB2"], "DECOFF")
+    control.device("buf_decouple", ["IB2", "DECAP", "IB2", "DECAP", "IB2"], "CHARGED")
+    for _ in range(2):
+        control.device("buf_plogic", ["VDD", "CHARGED"], "IB2")
+    control.close(begin=4.4, end=cd_x + 1.5)
 
     # COMPENSATION
     # Rz is turned to lie along x. Its contact pads then sit 0.28 um beyond each end of the 60 um body.
@@ -189,6 +209,18 @@ def draw(labels=True):
     block.rect(kit.TOPMETAL1, 100.78, peak_y - 0.82, kc_x + 1.0, peak_y + 0.82)
     block.via(104.5, limiter.rail_y, 1, 5)
     block.rect(kit.METAL5, 104.2, limiter.rail_y - 0.3, 104.8, kc_y)
+
+    # DECOUPLING CAPACITOR
+    cd_y = control.rail_y + 1.6
+    block.place("buf_cd", cd_x, cd_y)
+    strap_y = cd_y + 4.0
+    block.riser("DECAP", cd_x - 2.6, [control.strip("DECAP"), (strap_y, 2)])
+    block.via(cd_x - 2.6, strap_y, 3, 5)
+    block.rect(kit.METAL5, cd_x - 2.9, strap_y - 0.7, cd_x - 1.3, strap_y + 0.7)
+    block.rect(kit.TOPVIA1, cd_x - 2.11, strap_y - 0.21, cd_x - 1.69, strap_y + 0.21)
+    block.rect(kit.TOPMETAL1, cd_x - 2.72, strap_y - 0.82, cd_x + 1.0, strap_y + 0.82)
+    block.via(cd_x + 1.0, control.rail_y, 1, 5)
+    block.rect(kit.METAL5, cd_x + 0.7, control.rail_y - 0.3, cd_x + 1.3, cd_y)
 
     # RISERS TO THE EDGES
     # The supply tap strips reach into the left margin, where the supply risers land on them.
@@ -228,7 +260,7 @@ def draw(labels=True):
     block.riser("WTAIL", 23.9, [sense.strip("WTAIL"), sense.rail()])
     block.riser("SENSEFB", 33.5, [sense.strip("SENSEFB"), comparator.strip("SENSEFB")])
     block.riser("WINUPB", 59.9, [bias.strip("WINUPB"), bias.gate("WINUPB"), comparator.strip("WINUPB"),
-                                 control.strip("WINUPB")])
+                                 control.strip("WINUPB"), control.gate("WINUPB")])
     block.riser("WINDOWNB", 66.5, [bias.strip("WINDOWNB"), bias.gate("WINDOWNB"), comparator.strip("WINDOWNB"),
                                    control.strip("WINDOWNB")])
     block.riser("PEAKREF", 90.5, [bias.strip("PEAKREF"), comparator.gate("PEAKREF"), limiter.gate("PEAKREF"),
@@ -237,6 +269,12 @@ def draw(labels=True):
     block.riser("LIMPULL", 97.0, [bias.strip("LIMPULL"), comparator.strip("LIMPULL")])
     block.riser("WENB", 15.1, [limiter.gate("WENB"), limiter.strip("WENB"), control.strip("WENB")])
     block.riser("PDB", 18.1, [limiter.strip("PDB"), control.strip("PDB"), control.gate("PDB")])
+    block.riser("DECOFF", 63.9, [control.gate("DECOFF"), control.strip("DECOFF"), limiter.strip("DECOFF")])
+    block.riser("CHARGED", 71.2, [control.gate("CHARGED"), control.strip("CHARGED"), limiter.strip("CHARGED")])
+    block.riser("IB2", 75.0, [control.gate("IB2"), control.strip("IB2")])
+    block.riser("DECAP", 105.6, [limiter.strip("DECAP"), control.strip("DECAP")])
+    block.riser("VDD", 107.1, [limiter.gate("VDD"), control.rail()])
+    block.riser("IB2", 108.6, [limiter.strip("IB2"), control.strip("IB2")])
 
     # PORTS
     for net in ("INP", "FB"):

@@ -15,6 +15,7 @@ from nonslew.post import (APERTURE_LEVELS, BAND, CYCLE, FIRST_EDGE,  # noqa: E40
 
 BAND_MV = BAND * 1e3
 PSRR_LIMIT_DB = 40
+PSRR_WIDEBAND_DB = 30       # own row, 1 kHz to 10 MHz
 
 
 def function_plot(result, image, title):
@@ -93,6 +94,8 @@ def psrr_plot(folders, image, title):
                       label=Path(folder).name, linewidth=0.8)
     axes.plot([1e3], [PSRR_LIMIT_DB], marker="v", color="black", linestyle="none",
               label="specification (1 kHz)")
+    axes.plot([1e3, 10e6], [PSRR_WIDEBAND_DB] * 2, color="black", linestyle="--", linewidth=0.8,
+              label="own row (1 kHz to 10 MHz)")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("PSRR, VDD to VOUT (dB)")
     axes.set_title(title, fontsize=9)

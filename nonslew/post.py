@@ -29,6 +29,7 @@ PSRR_FREQUENCY = 1e3
 SETTLE_EVENTS = [(29 * US, 69 * US, 0.1, 0.5), (77 * US, 117 * US, 0.5, 0.1)]  # edge, end, from, to
 APERTURE_LEVELS = [0.1, 0.5, 0.1, 0.5]  # held levels of the aperture bench's cycles 1 to 4
 APERTURE_SKEW = 0.2e-9
+ADC_SETTLED = 0.5 * US      # after the window closes, when the ADC's sample no longer moves
 
 
 def run_folder():
@@ -140,6 +141,18 @@ def function():
     emit("switch_delay_ns", measure.worst(delay) * 1e9)
 
 
+def bounce():
+    """Held samples of the bounced half against the same channels in the clean half."""
+    wave = table("bounce.txt")
+    time = measure.column(wave, "time")
+    count = len(FUNCTION_CHANNELS)
+    instants = edges(1, 2 * count) + WINDOW_CLOSE + ADC_SETTLED
+    for name, node in (("bounce_mv", "v(xadc.sample)"), ("hold_bounce_mv", "v(xdut.xip.xcore.hold)")):
+        samples = measure.sample(time, measure.column(wave, node), instants)
+        change = samples[count:] - samples[:count]
+        emit(name, measure.worst(np.abs(change)) * 1e3)
+
+
 def aperture():
     wave = table("aperture.txt")
     time = measure.column(wave, "time")
@@ -231,7 +244,7 @@ def stability():
 
 BENCHES = {name: globals()[name] for name in (
     "settle", "sfdr", "psrr", "droop", "noise", "function", "startup", "exthold", "stability",
-    "aperture")}
+    "aperture", "bounce")}
 
 
 def main(argv=None):

@@ -196,6 +196,47 @@ def test_exthold_compares_slopes(run, capsys):
     assert figures(capsys)["leakage_mismatch_pct"] == pytest.approx(20.0, rel=1e-6)
 
 
+# SUPPLY BOUNCE
+
+def bounce_result(folder, sample_change, hold_change):
+    """The function sequence twice, with the second half of each node moved by its changes."""
+    values = np.tile(post.FUNCTION_CHANNELS, 2)
+    time, clean = held_wave(values)
+    columns = {"time": time}
+    for node, changes in (("v(xadc.sample)", sample_change), ("v(xdut.xip.xcore.hold)", hold_change)):
+        moved = np.concatenate([np.zeros(len(post.FUNCTION_CHANNELS)), changes])
+        _, shift = held_wave(moved)
+        columns[node] = clean + shift
+    write(folder, "bounce.txt", columns)
+
+
+@pytest.mark.parametrize("worst_last", [False, True])
+def test_bounce_takes_the_largest_change(run, capsys, worst_last):
+    changes = np.array([0.3e-3, -0.1e-3, 0.05e-3, 0.0, 0.2e-3, -0.25e-3, 0.1e-3, -0.6e-3])
+    if not worst_last:
+        changes = -changes[::-1]
+    bounce_result(run, changes, changes / 10)
+    post.bounce()
+    printed = figures(capsys)
+    assert printed["bounce_mv"] == pytest.approx(0.6, abs=1e-6)
+    assert printed["hold_bounce_mv"] == pytest.approx(0.06, abs=1e-6)
+
+
+def test_bounce_without_sample_column_fails(run, capsys):
+    time = np.linspace(0, 340 * US, 3401)
+    write(run, "bounce.txt", {"time": time, "v(xdut.xip.xcore.hold)": np.full_like(time, 0.3)})
+    assert post.main(["bounce"]) == 1
+    assert "no column v(xadc.sample)" in capsys.readouterr().err
+
+
+def test_bounce_short_record_fails(run, capsys):
+    time = np.linspace(0, 200 * US, 2001)
+    level = np.full_like(time, 0.3)
+    write(run, "bounce.txt", {"time": time, "v(xadc.sample)": level, "v(xdut.xip.xcore.hold)": level})
+    assert post.main(["bounce"]) == 1
+    assert "outside the record" in capsys.readouterr().err
+
+
 # LOOP GAIN
 
 def test_stability_worst_over_levels(run, capsys):

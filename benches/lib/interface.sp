@@ -45,10 +45,15 @@ Xpower PD PD_N VDRV VSS sg13g2_inv_1
 * SUPPLIES
 * VDD through 1 Ohm, the pin drivers' own supply and the reference, all ramped
 * from zero so every transient starts from a defined state (uic). A ripple
-* amplitude puts a 1 kHz sine in series with VDD only.
-.subckt bench_supply VDD VDRV IREF ramp=0.2u ripple=0
+* amplitude puts a 1 kHz sine in series with VDD only. A bounce amplitude puts
+* a square wave of that peak-to-peak value, centred on zero and with 2 ns
+* edges, in series with VDD from bounce_start on. The default start of 1 s lies
+* beyond every run, so decks without a bounce get no extra breakpoints.
+.subckt bench_supply VDD VDRV IREF ramp=0.2u ripple=0 bounce=0 bounce_start=1 bounce_period=1u
 Vsupply VDDS RIPPLE pwl(0 0 {ramp} {vdd})
-Vripple RIPPLE 0 sin(0 {ripple} 1k)
+Vripple RIPPLE SQUARE sin(0 {ripple} 1k)
+Vsquare SQUARE CENTRE pulse(0 {bounce} {bounce_start} 2n 2n {bounce_period/2-2n} {bounce_period})
+Vcentre CENTRE 0 pwl(0 0 {bounce_start} 0 {bounce_start+2n} {-bounce/2})
 Rsupply VDDS VDD 1
 Vdrive VDRV 0 pwl(0 0 {ramp} {vdd})
 Xref VDD IREF bench_iref
