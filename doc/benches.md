@@ -43,9 +43,20 @@ The noise figure is an estimate: ngspice has no periodic noise analysis and its 
 
 signoff/core.toml signs off the core alone. Its stability bench is the same deck as the whole circuit's, which includes the bias, the test mux and the kit's cells itself, so in the core's configuration only the core comes from an extraction. Its rules bench runs layout/rules.py on the core's GDS and prints the count of N+ areas outside a well with any part farther than 20 um from a substrate tie (LU.b) and the count of spaces beside wide lines under the kit's wide-line rules (Metal1 0.22 um beside lines wider than 0.3 um, Metal2 to Metal5 0.24 um beside lines wider than 0.39 um, both over runs above 1 um, 0.6 um where width and run pass 10 um, TopMetal2 5 um). Both counts must be zero.
 
+## The bias and the test mux
+
+The two blocks are drawn as well, and each has a configuration of its own (signoff/bias.toml and signoff/testmux.toml, kind analog) with DRC, LVS, extraction, the rules bench on its own GDS and one row on the block alone. Their benches load nothing but the block and the kit's cells.
+
+| bench | deck | figures |
+|---|---|---|
+| bias | two copies of nonslew_bias, one fed by the bench reference and one by a bare 100 nA source, each output into the PMOS diode units that take it inside the buffer (two 2/4 um units on IBT, one 2/2 um unit on IB2, five 1/2 um units on IBW and on IBPK), operating point at the corner | the eight output currents, output_error_pct (the worst distance of any of them from 50 nA) |
+| testmux | both gates off through kit buffers from VDD, OUT at 0.5 V, ATB at 0 V, IMON at VDD, operating point at the corner | out_leak_pa (the size of the current out of OUT, which may flow either way), bus_leak_pa (the current into ATB) |
+
+The test mux row reads OUT and not ATB, because on a flat extraction the two gates' leakage cannot be told apart at the bus, and the monitor gate's PMOS with IMON at VDD sets most of the current into ATB.
+
 ## Crossings
 
-`make crossings` runs the settle, stability, droop, monitor and function benches at the crossings of the specification's ranges that the sign-off corners leave out, from a configuration that nonslew/crossings.py writes into build/crossings with its own corners, and rewrites doc/crossings.md. It runs outside CI.
+`make crossings` runs the settle, stability, droop, monitor and function benches at the crossings of the specification's ranges that the sign-off corners leave out, from a configuration that nonslew/crossings.py writes into build/crossings with its own corners, and rewrites doc/crossings.md. It also runs the stability and settle benches at the slow and fast corners, and the power bench at typical, with the bench reference's source at 70 and 130 nA. Those runs use copies of the decks that include a copy of benches/lib/interface.sp with the other current, because a parameter in the library would override one from the corner. Everything runs outside CI.
 
 ## The controller's flow
 
