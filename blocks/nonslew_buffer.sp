@@ -108,10 +108,10 @@ XSC3 IB2 DECOFF DECAP VDD sg13_lv_pmos w=0.5u l=0.5u
 * conducts. XDN closes XSC again about 1 us after the boost, once IB2 has
 * recovered on its own, so that XCD and IB2 share little charge.
 XDP DECOFF WINUPB VDD VDD sg13_lv_pmos w=0.5u l=0.5u
-* XLK, just above threshold, gives DECAP a DC level while a boost is held, without
-* which the stability bench's operating point fails. Its nanoamps move XCD by under
-* a millivolt in a real boost.
-XLK DECAP VDD IB2 VSS sg13_lv_nmos w=0.3u l=5u
+* XLK gives DECAP a DC level while a boost is held, without which the stability
+* bench's operating point fails. As a diode from DECAP it conducts only the boost's
+* drop on IB2 below threshold, so a real boost takes little charge from XCD.
+XLK DECAP DECAP IB2 VSS sg13_lv_nmos w=0.3u l=5u
 XDN DECOFF PEAKREF VSS VSS sg13_lv_nmos w=0.5u l=2u
 
 * DECOUPLING CHARGE AT WAKE

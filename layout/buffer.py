@@ -141,7 +141,7 @@ def draw(labels=True):
     # LIMITER AND NMOS CONTROL
     limiter = Row(block, limiter_y, 0.5, strips=["VDD LIMTAIL", "WINUP DECOFF", "WINDOWN CHARGED", "WENB PDB DECAP",
                                                     "PEAKREF IB2"],
-                  gates=["PEAKREF WFORCE", "WFORCEFB WEN", "WENB VDD", "PD"], rail=("ptap1", "VSS"), x=left)
+                  gates=["PEAKREF WFORCE", "WFORCEFB WEN", "WENB", "PD"], rail=("ptap1", "VSS"), x=left)
     limiter.device("buf_force", ["VDD", "WINUP"], "WFORCE")
     limiter.device("buf_force", ["VDD", "WINDOWN"], "WFORCEFB")
     limiter.device("buf_nlogic", ["VSS", "WINUP"], "WENB")
@@ -155,7 +155,7 @@ def draw(labels=True):
     limiter.device("buf_comparator_one", ["VSS", "DECOFF"], "PEAKREF")
     limiter.device("buf_comparator_one", ["VSS", "CHARGED"], "PEAKREF")
     limiter.device("buf_nlogic", ["VSS", "CHARGED"], "PD")
-    limiter.device("buf_leak", ["DECAP", "IB2"], "VDD")
+    limiter.device("buf_leak", ["DECAP", "IB2"], tie=[0])
     limiter.close(begin=5.1, end=110.0)
 
     # PMOS CONTROL
@@ -273,7 +273,6 @@ def draw(labels=True):
     block.riser("CHARGED", 71.2, [control.gate("CHARGED"), control.strip("CHARGED"), limiter.strip("CHARGED")])
     block.riser("IB2", 75.0, [control.gate("IB2"), control.strip("IB2")])
     block.riser("DECAP", 105.6, [limiter.strip("DECAP"), control.strip("DECAP")])
-    block.riser("VDD", 107.1, [limiter.gate("VDD"), control.rail()])
     block.riser("IB2", 108.6, [limiter.strip("IB2"), control.strip("IB2")])
 
     # PORTS
