@@ -153,3 +153,68 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - .ci/run runs `make gds` before either configuration, `make signoff` depends on it, and each layout fault has `build = "make gds"`.
      - .ci/run
 
+
+Supply rejection and the drawn bias and test mux
+------------------------------------------------
+
+The landed IP was read as at a design review and run against cases of our own on its extracted core, and the plan for the supply repair with the bias and test mux drawn had the same review (P1 to P7, of which P5 belongs to the macro). The changed buffer netlist then went to one reviewer who had only the specification, the plan and that netlist, and who worked the boost after the kick, the trough of the supply rejection, the phase margins at both peaks and start-up through it in scratch decks on the kit's models, with a bias of its own standing in for ours (N1 to N4). The reviewer's figures are schematic figures from those decks. Project bench figures name their bench and run, and say whether the blocks were extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - Through-mode PSRR fell to 12 to 13 dB near 355 kHz, and a 20 mV square wave at 1.1 MHz on VDD moved held samples by up to 1.85 mV. Attributing the AC path group by group showed that the bench reference's 1 pF from VDD to IREF moves the bias mirror's gate (-8 dB of VDD at 400 kHz), which reaches VOUT through IB2 at -13.4 dB, ahead of the pull-up's own gate (-29 dB) and the input pair's wells (-36 dB at 10 MHz).
+     - high
+     - A 4 pF MIM holds the pull-up's gate to VDD through a switch that opens while the pull-up is boosted and closes about 1 us after the boost, so the boost still moves IB2 alone. A detector keeps the capacitor on IB2 through boosts after power-down until it is charged. The lowest through-mode rejection is now 27.6 to 28.3 dB, and the bounce figure 0.37 to 0.44 mV (see N3 and the pending list).
+     - psrr_sweep bench (psrr_min_db, stretch row psrr_through_wideband), bounce bench (row supply_bounce), doc/failures.md
+   * - P2
+     - signoff printed every transistor row as met on the schematic, because the bias, the test mux and the kit's two cells had no layout.
+     - medium
+     - The bias and the test mux are drawn (layout/bias.py, layout/testmux.py), each with a configuration of kind analog, and the kit's cells take the kit's library GDS. Every analog cell of nonslew.toml now has a layout key. The controller still runs as RTL through d_cosim.
+     - signoff/bias.toml, signoff/testmux.toml, signoff/nonslew.toml
+   * - P3
+     - With the reference 30% low (70 nA) the FB-wins peak margin at fast was 50.0 degrees against 45, and settling at slow was 3.4 us.
+     - medium
+     - None in the circuit. The crossings run the stability and settle benches at 70 and 130 nA at slow and fast, and the power bench at typical, and the datasheet states the range of the reference over which the rows hold.
+     - `make crossings`, doc/crossings.md
+   * - P4
+     - A second transient in one ngspice session cannot reuse the controller's co-simulation, so a bounce bench comparing two runs in one deck would compare against a controller that never clocks the switch.
+     - high
+     - One transient of sixteen cycles runs the function bench's channel sequence twice, and the bounce starts at 177 us, after the clean half's last sample and before the bounced half's first track phase, so sample k and sample k + 8 share their history. With a zero amplitude the two halves differed by 0.0125 mV at slow.
+     - bounce bench, tests/test_post.py (bounce cases)
+   * - P6
+     - The bias's 11:5 ratio reached 50 nA only with the 5 to 11 nA that the bench reference's shunt adds. A bare 100 nA gave 45.4 to 46.0 nA, 8 to 9% low against a 10% row.
+     - medium
+     - The ratio is 15:7, which centres the outputs between a bare 100 nA (47 nA out) and the bench reference (53 nA out). The bias row holds both references, each output loaded by its buffer diodes, at 6.1 to 7.8% over the corners.
+     - bias bench (row bias_outputs in signoff/bias.toml)
+   * - P7
+     - With both gates off at fast, 40.6 pA leaves OUT but 298 pA enters ATB, 223 pA of it through the monitor gate's PMOS with IMON at VDD, and a flat extraction cannot tell the two apart at the bus.
+     - medium
+     - The test mux row reads the current out of OUT with IMON at VDD and prints the current into ATB as a figure. The drawn mux leaks 42.0 pA from OUT at fast, so the three-device stack stays.
+     - testmux bench (row testmux_off_leakage in signoff/testmux.toml)
+   * - N1
+     - The decoupling capacitor's leaker (XLK) was an NMOS with its gate on VDD, so while a boost held IB2 down it drained the capacitor by 6 to 11 mV. When the switch closed again IB2 recovered with a time constant near 3 us, and VOUT followed at about 0.1 mV per mV. In the reviewer's full cycle at fs, 1.32 V, 27 C with wcs passives settling took 6.10 us. The project's settle bench on the extracted core gave 2.83 us with 0.146 mV left at 6 us at that crossing.
+     - high
+     - XLK is a diode from DECAP, which gives the node its DC level in a held boost but conducts only the boost's drop on IB2, below threshold. The settle bench at the same crossing now gives 1.94 us with 0.0035 mV left at 6 us, and the stability bench's operating point at the forced peaks still converges.
+     - settle bench, stability bench
+   * - N2
+     - The decoupling capacitor is discharged in power-down and recharged only once the WTA's peak reference has woken, so the first held sample after release is settled at 35 us at typical and slow, where it was 15 us.
+     - medium
+     - None. The startup row is met (at most 40 us), and the held sample at 35 us is within 0.05 mV of the final one at slow. Keeping the capacitor charged in power-down would leave it floating for as long as the power-down lasts.
+     - startup bench
+   * - N3
+     - A supply edge still moves VOUT by up to about 0.5 mV for some tens of nanoseconds, which eight phases 113 ns apart may straddle. The hold node follows its input pair's VDD wells by about 0.2 mV as well.
+     - medium
+     - None yet. A second run of the bounce bench with the bounce shifted by a sixteenth of its period gave 0.32 mV at fast against 0.435 mV at the bench's own phases, so the figure depends on the phase by about 0.1 mV. The row stands in the pending list with its figure.
+     - bounce bench, signoff/pending
+   * - N4
+     - DECOFF floats in power-down, with both of its drivers off.
+     - low
+     - None, because XSW ties the capacitor to IB2 in power-down whichever state XSC takes.
+     - startup bench

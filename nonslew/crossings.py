@@ -180,8 +180,7 @@ def record(figures, reference_figures, netlists, run):
         "sign-off corners leave out. Each figure is held to the bound of the specification's "
         "row on the same figure. The crossings are not part of CI; `make crossings` runs them "
         f"again and rewrites this file. The tables below were written by that target from the run "
-        f"of {run}. signoff's list of the cells simulated from SPICE netlists was \"{netlists}\", "
-        "and every other cell came from its extracted layout.",
+        f"of {run}. {netlists}",
         "",
         "| crossing | process, supply, temperature, passives |",
         "|---|---|",
@@ -221,6 +220,21 @@ def record(figures, reference_figures, netlists, run):
     return missed
 
 
+def simulated_from(output):
+    """What signoff says that it simulated: its 'Schematic of ...' list, or every listed cell
+    from its layout when it prints 'Configured netlists'."""
+    for line in output.splitlines():
+        if line.startswith("Not a sign-off."):
+            said = line.removeprefix("Not a sign-off.").split(";")[0].strip().rstrip(".")
+            if said == "Configured netlists":
+                return ("signoff simulated every listed cell from its layout (the analog blocks from their "
+                        "extractions and the kit's cells from the kit's library GDS), and the controller "
+                        "runs as RTL.")
+            return (f"signoff's list of the cells simulated from SPICE netlists was \"{said}\", and every "
+                    "other cell came from its extracted layout.")
+    raise SystemExit("crossings: signoff sim printed no line on the netlists it simulated")
+
+
 def simulate(config, benches, corners, jobs):
     result = subprocess.run(["signoff", "sim", str(config), *benches, "--corner", ",".join(corners),
                              "--samples", "0", "-j", str(jobs)], capture_output=True, text=True)
@@ -241,10 +255,7 @@ def main(argv=None):
     for names, corners in runs:
         results.append(simulate(REFERENCE_CONFIG, names, corners, args.jobs))
         reference_figures.update(parse(results[-1].stdout, names))
-    netlists = "the schematic"
-    for line in results[0].stdout.splitlines():
-        if line.startswith("Not a sign-off."):
-            netlists = line.removeprefix("Not a sign-off.").split(";")[0].strip().rstrip(".")
+    netlists = simulated_from(results[0].stdout)
     missed = record(parse(results[0].stdout, BENCHES), reference_figures, netlists, revision())
     print(f"crossings: {missed} figures missed or absent, recorded in {RECORD}")
     return 1 if any(result.returncode for result in results) or missed else 0

@@ -36,15 +36,18 @@ STATIC_RANGE = (0.1, 0.5)
 
 
 # DECKS
+# every analog block and kit cell that the decks place, from signoff's netlist
+CELLS = ["nonslew_core", "nonslew_bias", "nonslew_testmux", "sg13g2_inv_1", "sg13g2_buf_1"]
 
 def includes(top_level):
     """Include lines that stand in for blocks/nonslew_core.sp."""
     folder = run_folder()
-    lines = [f".include {environment('SIGNOFF_HEADER')}",
-             f".include {environment('SIGNOFF_NETLIST')}",
-             f".include {ROOT / 'blocks/nonslew_bias.sp'}",
-             f".include {ROOT / 'blocks/nonslew_testmux.sp'}",
-             f".include {Path(environment('PDK_ROOT')) / 'ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice'}"]
+    netlist = Path(environment("SIGNOFF_NETLIST"))
+    defined = set(re.findall(r"^\.subckt\s+(\S+)", netlist.read_text(), re.IGNORECASE | re.MULTILINE))
+    missing = [cell for cell in CELLS if cell not in {name.lower() for name in defined}]
+    if missing:
+        raise measure.MeasureError(f"{netlist} does not define {', '.join(missing)}: list them in the bench's cell")
+    lines = [f".include {environment('SIGNOFF_HEADER')}", f".include {netlist}"]
     if top_level:
         # ngspice lowercases the d_cosim card, path and all, so the controller's
         # library is linked into the run folder under a lowercase name
@@ -87,13 +90,19 @@ Xdrive_smon SMON SMON_N VDRV 0 sg13g2_inv_1
 """
 
 
+# The WTA is off, as the controller sets it in through mode. With it on, the operating
+# point at slow once settled on a false state with the pull-up boosted and VOUT 29 mV
+# above HOLD, after gmin and source stepping had failed.
+THROUGH_CONTROLS = CONTROLS.replace("Vwen WEN_N 0 0", "Vwen WEN_N 0 {vdd}")
+
+
 def static_deck():
     """Through-mode DC sweep, noise and loop gain, all closed by Vinject."""
     return f"""nonslew model: through-mode transfer, output noise and loop gain
 
 {includes(False)}
 
-{CONTROLS}
+{THROUGH_CONTROLS}
 * INPUT AND LOAD
 * the source resistor is noiseless, so only the IP's own noise is integrated
 Vchannel SOURCE 0 dc 0.3 ac 1

@@ -359,10 +359,17 @@ def test_failed_log_fails(line):
         model_bench.check_log("cycles", CLEAN_LOG + line + "\n")
 
 
+def signoff_netlist(folder, cells=model_bench.CELLS):
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join(f".subckt {cell} A B\n.ends {cell}\n" for cell in cells))
+    return netlist
+
+
 def test_record_deck_keeps_the_sfdr_conditions(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    netlist = signoff_netlist(tmp_path)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("PDK_ROOT", "/pdk")
     controller = tmp_path / "build" / "nonslew_ctrl.vvp"
     controller.parent.mkdir()
@@ -371,7 +378,8 @@ def test_record_deck_keeps_the_sfdr_conditions(tmp_path, monkeypatch):
     deck = model_bench.record_deck()
     assert deck.splitlines()[0].startswith("nonslew sfdr")
     assert "blocks/nonslew_core.sp" not in deck
-    assert ".include /run/header.spice" in deck and ".include /run/cells.spice" in deck
+    assert ".include /run/header.spice" in deck and f".include {netlist}" in deck
+    assert "blocks/nonslew_bias.sp" not in deck and "blocks/nonslew_testmux.sp" not in deck
     assert "sin(0.3 0.2 1953.125)" in deck and "tran 100n 2576u uic" in deck
     assert "set num_threads=1" in deck
     card = (tmp_path / "nonslew_ip.sp").read_text()
@@ -382,7 +390,7 @@ def test_record_deck_keeps_the_sfdr_conditions(tmp_path, monkeypatch):
 def test_record_deck_needs_the_built_controller(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(signoff_netlist(tmp_path)))
     monkeypatch.setenv("PDK_ROOT", "/pdk")
     monkeypatch.setattr(model_bench, "CONTROLLER", tmp_path / "missing.vvp")
     with pytest.raises(MeasureError, match="make rtl"):
@@ -393,3 +401,21 @@ def test_environment_must_be_set(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(MeasureError):
         model_bench.environment("SIGNOFF_HEADER")
+
+
+def test_decks_need_every_block_from_the_netlist(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    cells = [cell for cell in model_bench.CELLS if cell != "nonslew_bias"]
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(signoff_netlist(tmp_path, cells)))
+    with pytest.raises(MeasureError, match="nonslew_bias"):
+        model_bench.static_deck()
+
+
+def test_static_deck_turns_the_wta_off(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(signoff_netlist(tmp_path)))
+    deck = model_bench.static_deck()
+    assert "Vwen WEN_N 0 {vdd}" in deck and "Vwen WEN_N 0 0" not in deck
+    assert "Vwen WEN_N 0 0" in model_bench.wta_deck()

@@ -10,6 +10,7 @@ Every locked figure comes from one deck in benches/ (or the controller testbench
 - CLK is held low except in the exthold bench, because only the extended hold uses the test clock. A running CLK tripled the CPU time of the normal-mode benches.
 - The ADC is a kit 2 pF MIM behind a kit transmission gate of about 1 kOhm (`bench_adc`). VIN comes through 20 kOhm with 0.5 pF at the multiplexer node (`bench_source`). IREF is 100 nA from VDD with 100 MOhm and 1 pF across it, so its power is counted. The test bus carries 10 pF and a 10 MOhm meter, or in the monitor bench a 0.6 V source.
 - The core is simulated from its extraction, which is flat. Benches probe two inner nets, the hold node as `xdut.xip.xcore.hold` and the switch gate as `xdut.xip.xcore.xswitch_gate`, and both names are labelled in the core's top cell. A deck that probes a net inside the core must use the extracted name.
+- The bounce bench compares the two halves of one transient, because a second transient in one ngspice session cannot reuse the controller's co-simulation (its outputs stay at 0 V with only a warning) and two instances of one .vvp crash ngspice. At 1.10625 MHz a 20 us cycle holds 22.125 periods of the square wave, so the ADC's instant steps by an eighth of a period from one cycle to the next and the eight bounced samples see eight phases. The bounce starts at 177 us, after the last sample of the clean half (175 us) and before the bounced half's first track phase, and cycles 0 and 8 hold the same channel, so the two halves share their history. The ADC's sample is read 0.5 us after its switch opens.
 - The AC benches (stability, noise) hold the switch on through THRU, which gives the hold node a DC level, at VIN of 0.1, 0.3 and 0.5 V for the loop gain.
 
 ## Figures
@@ -28,7 +29,8 @@ Every locked figure comes from one deck in benches/ (or the controller testbench
 | offset | TM 11 static for 50 us at 0.3 V, TRACK high and CLK low | offset_mv |
 | function | eight channels (0.1, 0.5, 0.3, 0.45, 0.15, 0.5, 0.1, 0.3 V) in normal mode | error_mv (worst held sample against its channel), switch_delay_ns (TRACK pin to the switch gate, both at mid-supply, worst edge) |
 | startup | VDD ramped over 10 us with PD high, PD released at 20 us, VIN 0.3 V | wake_us (release to the first held sample that stays within 0.4 mV of the last), powerdown_nw |
-| psrr_sweep | AC from VDD to VOUT in through mode (TM 11 levels at the inputs of the IP's own kit buffers), 0.3 V in, ADC load and test bus on OUT, 1 kHz to 1 MHz | psrr_1k_db, psrr_10k_db, psrr_100k_db, through_offset_mv |
+| psrr_sweep | AC from VDD to VOUT in through mode (TM 11 levels at the inputs of the IP's own kit buffers), 0.3 V in, ADC load and test bus on OUT, 1 kHz to 10 MHz | psrr_1k_db, psrr_10k_db, psrr_100k_db, psrr_1meg_db, psrr_min_db and psrr_min_khz (the lowest rejection over the sweep and its frequency), through_offset_mv |
+| bounce | the function bench's eight channels twice in one transient of sixteen cycles, with a 20 mV peak-to-peak square wave (2 ns edges, 1.10625 MHz) in series with VDD from 177 us on | bounce_mv (worst change of the ADC's sample of channel k + 8 against channel k), hold_bounce_mv (the same on the hold node) |
 | aperture | full-scale channel steps exactly at the TRACK pin's falling edge, each way, and the same steps 100 ns after the edge as references | edge_error_mv (worse direction), edge_error_rise_mv, edge_error_fall_mv, aperture_rise_mv, aperture_fall_mv (the part caused by stepping at the edge) |
 | modelfit | nonslew/model_bench.py fit: three block decks of its own on the configured netlists (through-mode DC sweep with .noise, the loop gain and the core's input admittance; the WTA's tail current against INP minus FB with the loop open; seven normal cycles of the whole IP from 0.1 to 0.5 V for pedestal, droop, tracking and the ADC's kick each way), the model's parameters fitted from them, and the model's own figures | each parameter, sfdr_db (model, noise off, 128 samples), sndr_db (4096 samples, noise on, seed 1) |
 | model | nonslew/model_bench.py compare: the same, and the transistors on the sfdr bench's record, at typical only | as modelfit, and transistor_sfdr_db, sfdr_error_db |

@@ -10,9 +10,9 @@ Every transistor figure on this page simulates the core (switch, hold capacitor 
 |---|---|
 | nonslew_switch | bootstrapped T-switch: 2 um outer and 0.5 um inner NMOS at L 0.13 um, 0.3 um guard switch that holds the middle node at VOUT in hold, 0.2 pF cap_cmim boost capacitor, own clock chain, static through-mode path with the gates at VDD |
 | nonslew_hold | one 51.6 um square cap_cmim, 4.0 pF (3.6 pF at cap bcs) |
-| nonslew_buffer | PMOS input pair 20/1 um per side with its wells on VDD, NMOS mirror load, NMOS second stage of twelve mirror units, 1.5 uA PMOS pull-up, 1.5 pF cap_cmim Cc with a 31 kOhm rppd Rz, ten 25 nA tail units and one monitor unit on VDDT with a cascode from OUT, WTA sensor with a dead zone of about 40 mV and limiters from IBPK |
-| nonslew_bias | cascoded NMOS mirror of IREF (11 units against 5 per output), four 50 nA outputs, power-down |
-| nonslew_testmux | two transmission gates onto ATB (three stacked NMOS beside a PMOS each), 10 to 30 kOhm at typical |
+| nonslew_buffer | PMOS input pair 20/1 um per side with its wells on VDD, NMOS mirror load, NMOS second stage of twelve mirror units, 1.5 uA PMOS pull-up whose gate a 4 pF cap_cmim holds to VDD except while the WTA boosts it, 1.5 pF cap_cmim Cc with a 31 kOhm rppd Rz, ten 25 nA tail units and one monitor unit on VDDT with a cascode from OUT, WTA sensor with a dead zone of about 40 mV and limiters from IBPK |
+| nonslew_bias | cascoded NMOS mirror of IREF (15 units against 7 per output), four outputs of 47 to 54 nA, power-down |
+| nonslew_testmux | two transmission gates onto ATB (three stacked NMOS beside a PMOS each), 10 to 30 kOhm at typical, under 50 pA from OUT when off |
 | nonslew_core | switch, hold capacitor and buffer, with GUARD on VOUT, drawn and extracted |
 | nonslew_ip | core, bias, test mux, the controller through d_cosim and its kit buffers |
 | nonslew | nonslew_ip with VDDT joined to VDD |
@@ -25,7 +25,7 @@ Every transistor figure on this page simulates the core (switch, hold capacitor 
 | VIN | analog in | channel from the multiplexer, 0.1 to 0.5 V |
 | VOUT | analog out | held output into the ADC's 2 pF |
 | ATB | analog | test bus, off in normal mode |
-| IREF | analog in | 100 nA reference current from VDD |
+| IREF | analog in | 100 nA reference current from VDD (see the bias section for its tolerance) |
 | TRACK | digital in | high for track (8 us of the 20 us cycle); its falling edge is the hold edge |
 | CLK | digital in | 1 MHz test clock, used only by the extended hold |
 | RST_N | digital in | asynchronous reset, released on CLK (see the test modes for its effect on the switch clock) |

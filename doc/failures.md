@@ -23,6 +23,22 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - **Pull-up at L 4 um** doubled the gate load on IB2 and left a 1 us tail after each boost (settling 5.8 to 6.3 us), so L stays 2 um.
 - **Settling stretch of 3 us missed on the schematic (3.35 us at typical, settle bench).** The boosted rising slew overshot by about 28 mV at 0.6 us after the ADC's kick, the opposite boost undershot to about -19 mV at 1.2 us, inside the WTA's dead zone, and the output then settled linearly with a time constant near 0.5 us. No design change was made. On the extracted core, whose wiring loads OUT and the first-stage output more than the schematic's estimates did, the slew ends without an overshoot and settling takes 1.93 to 2.59 us over the corners (settle bench in the sign-off run of 823b804).
 
+## Supply rejection
+
+Through-mode PSRR fell to 12 to 13 dB near 355 kHz, and a 20 mV square wave at 1.1 MHz on VDD moved held samples by up to 1.65 mV at slow (schematic). Each attempt below was run on the schematic with the psrr_sweep or bounce bench unless it says that the blocks were extracted.
+
+- **Ideal decoupling of IB2 alone** gave a 37 dB minimum near 400 kHz and 29 dB at 10 MHz, so IB2 carries most of the mid-band path. Ideal decoupling of the tail bias IBT made things worse, because the tail's modulation partly cancels the pull-up's.
+- **A capacitor from IREF to VSS (3 and 10 pF)** gave only 21 to 28 dB, because the pull-up's own gate path remained, and it would sit outside the buffer. Rejected.
+- **A plain capacitor from IB2 to VDD** of 1, 2, 4 and 8 pF gave minimums of 19.2, 23.1, 28.1 and 28.4 dB at slow. At 8 pF the 10 MHz paths set the limit, and without a switch the capacitor slows the pull-up's boost.
+- **An inverter on WINUPB to drive the capacitor's switch.** WINUPB falls only to about 0.4 V in a boost, which left the switch half on, the capacitor drooped 10 mV per boost and settling went to 4.6 us. A 10 nA sink from PEAKREF against a PMOS on WINUPB now drives the switch.
+- **A wake detector that sensed the capacitor node against 30 nA** flipped in the middle of a boost, because the boost kicks PEAKREF, and settling went to 5.6 us. Two pull-up units on IB2 against 10 nA now sense the charge.
+- **Reconnection right after the boost** shared charge and left 2.5 to 4 mV on the capacitor with a 3 us tail. The switch now closes about 1 us after the boost, once IB2 has recovered on its own.
+- **No operating point at slow in the stability bench** with the WTA forced, because the capacitor node had no DC path while a boost was held. A PMOS leaker did not help, and an NMOS leaker with its gate on VDD did.
+- **That leaker drained the capacitor in every real boost** (6 to 11 mV in the design review's decks, about 70 nA for 0.5 us), which left a tail near 3 us. On the extracted blocks the settle bench read 2.83 us with 0.146 mV left at 6 us at fs, 1.32 V, 27 C with wcs passives. The leaker is now a diode from the capacitor node, and the same case gives 1.94 us with 0.0035 mV left.
+- **A capacitor on the bias mirror's diode node to VSS** (0.6 and 3.8 pF, schematic) moved the trough near 300 kHz up to 10 MHz and raised the 1 MHz figure by about 1.5 dB, but the bounce figure at fast rose from 0.356 to 0.408 mV with 0.6 pF. Not kept.
+- **Bounce still at the limit.** With the switched capacitor and the diode leaker the bounce bench gives 0.381, 0.368 and 0.435 mV at typical, slow and fast on the extracted blocks (run of 477c9cf), against 0.394 mV at fast with the earlier leaker. About 0.2 mV of it is the hold node, whose input pair follows its VDD wells, and the rest is VOUT's spike of 0.4 to 0.5 mV after each supply edge through the pull-up's drain junctions on its VDD well. Moving the pair's wells off VDD would reopen the headroom problem of the first buffer, so the row stands in the pending list.
+- **Wake after power-down went from 15 to 35 us** at typical and slow on the extracted core, because the capacitor is discharged in power-down and the limiter that recharges it waits for PEAKREF, which itself takes about 10 us to wake. The startup row (40 us) is met.
+
 ## Layout
 
 These were met while drawing the core's cells with the kit's PCells, each found by the kit's DRC deck or by LVS on the cell alone, and each is fixed in the layout scripts.
@@ -34,11 +50,17 @@ These were met while drawing the core's cells with the kit's PCells, each found 
 - **Strip positions of narrow PCells.** Below 0.3 um the nmos and pmos PCells space the source and drain strips wider (L plus 0.44 um instead of 0.38 um), and the pmos PCell draws its strips and gate twice. The switch script reads the strip positions from each generated device and removes duplicates.
 - **TopVia1 on a MIM's top plate.** Metal5 fills the whole MIM area as the bottom plate, so the top plate is taken out on a TopMetal1 tab and dropped through TopVia1 onto a Metal5 island outside the plate (hold capacitor, boost capacitor and both buffer capacitors).
 
+- **Test mux strips and gates misplaced.** The row helpers assumed a finger pitch of L plus 0.38 um, which the kit's PCells use only from 0.3 um fingers up, and put the gate contacts of the 0.15 um devices 0.125 um from the contact pads' Metal1. The helpers now take the narrow pitch.
+- **A bias block 532 um long.** With its 10 um gates lying along the matched row the first drawn bias was longer than the whole core. The units are now turned across the row at a 1.2 um pitch, and the block is 68.0 x 22.5 um.
+- **M1.b in the turned bias row.** The gate contact sat 0.23 um from the active, and on the short cascodes its Via1 pad came within 0.175 um of the strips. It now sits 0.26 um out.
+- **The bias fault shorted two outputs instead of moving a unit.** With each cascode right above its mirror unit, the mirror drain and the cascode source shared one Metal1 line, so the planted fault joined IBT_MID to IB2_MID and the outputs stayed equal. The cascode row is shifted by half a pitch, which gives each its own line, and the fault now moves the outputs by 19 to 23%.
+
 ## Bias and test mux
 
 - **Copies rose 15% from 0.3 to 0.9 V** with a plain 10 um mirror. The mirror is cascoded.
 - **Input cascode in triode at fast** with 1 um cascodes and sparse units, which put the copies 10% high. Denser 0.4 x 10 um units and 0.5 um cascodes fixed it.
 - **Copies 4 to 9% high with a 2:1 ratio.** The bench reference's 100 MOhm shunt adds 5 to 11 nA at the pin. The ratio is 11:5.
+- **Copies 8 to 9% low from a bare 100 nA with the 11:5 ratio**, which was centred on the bench reference's shunt. The ratio is 15:7, which puts the outputs 6 to 8% from 50 nA with either reference (bias bench).
 - **A single NMOS in the test mux leaked 186 pA at ff 70 C.** Each gate uses a stack of three NMOS beside its PMOS.
 - **The OUT gate's 0.5 um PMOS was 288 to 504 kOhm at slow and 0.5 V.** It is 2 um wide at L 0.5 um (116 kOhm there).
 
