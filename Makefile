@@ -11,7 +11,7 @@ all: build/plots/function_$(CORNER).png
 build/plots/function_$(CORNER).png: rtl gds
 	signoff sim $(CONFIG) function --corner $(CORNER) --samples 0
 	$(PYTHON) -m nonslew.plot function $(SIM).function/spec/function/$(CORNER)/function.txt $@ \
-		--title "function bench, extracted core, $(CORNER)"
+		--title "function bench, extracted blocks, $(CORNER)"
 
 # DATASHEET PLOTS
 # Each plot in doc/plots comes from a fresh run at the corners that its name
@@ -30,7 +30,7 @@ doc/plots/function_typical.png: rtl gds
 doc/plots/loop_gain_typical.png: rtl gds
 	signoff sim $(CONFIG) stability --corner typical --samples 0
 	$(PYTHON) -m nonslew.plot loop $(SIM).stability/spec/stability/typical $@ \
-		--title "loop gain at VIN 0.3 V, extracted core, typical"
+		--title "loop gain at VIN 0.3 V, extracted blocks, typical"
 
 doc/plots/core_layout.png: gds
 	$(PYTHON) layout/plot.py build/gds/nonslew_core.gds $@ --title "nonslew_core as drawn"
@@ -44,22 +44,22 @@ doc/plots/testmux_layout.png: gds
 doc/plots/settle_corners.png: rtl gds
 	signoff sim $(CONFIG) settle --corner typical,slow,fast -j 2 --samples 0
 	$(PYTHON) -m nonslew.plot settle $(addprefix $(SIM).settle/spec/settle/,$(CORNERS)) $@ \
-		--title "settling after the ADC's kick, extracted core"
+		--title "settling after the ADC's kick, extracted blocks"
 
 doc/plots/psrr_corners.png: rtl gds
 	signoff sim $(CONFIG) psrr_sweep --corner typical,slow,fast -j 2 --samples 0
 	$(PYTHON) -m nonslew.plot psrr $(addprefix $(SIM).psrr_sweep/spec/psrr_sweep/,$(CORNERS)) \
-		$@ --title "PSRR from VDD to VOUT in through mode, extracted core"
+		$@ --title "PSRR from VDD to VOUT in through mode, extracted blocks"
 
 doc/plots/hold_edge_typical.png: rtl gds
 	signoff sim $(CONFIG) aperture --corner typical --samples 0
 	$(PYTHON) -m nonslew.plot aperture $(SIM).aperture/spec/aperture/typical/aperture.txt $@ \
-		--title "channel step at the hold edge, extracted core, typical"
+		--title "channel step at the hold edge, extracted blocks, typical"
 
 doc/plots/spectrum_typical.png: rtl gds
 	signoff sim $(CONFIG) model --corner typical --samples 0
 	$(PYTHON) -m nonslew.plot spectrum $(SIM).model/spec/model/typical $@ \
-		--title "held-sample spectrum, 0.4 Vpp at 1953 Hz, extracted core, typical"
+		--title "held-sample spectrum, 0.4 Vpp at 1953 Hz, extracted blocks, typical"
 
 # LAYOUTS
 # always redrawn, because a planted layout fault patches a script in a copy
