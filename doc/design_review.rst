@@ -181,7 +181,7 @@ The landed IP was read as at a design review and run against cases of our own on
    * - P3
      - With the reference 30% low (70 nA) the FB-wins peak margin at fast was 50.0 degrees against 45, and settling at slow was 3.4 us.
      - medium
-     - None in the circuit. The crossings run the stability and settle benches at 70 and 130 nA at slow and fast, and the power bench at typical, and the datasheet states the range of the reference over which the rows hold.
+     - None in the circuit. The crossings run the stability and settle benches at 70 and 130 nA at slow and fast, and the power bench at typical, and the datasheet states the range of the reference over which the rows hold. With the repaired buffer and the re-centred bias the FB-wins margin at fast with 70 nA is 48.96 degrees and settling at slow with 70 nA 3.58 us, and power at typical reaches 4 uW near 120 nA (4.21 uW at 130 nA), so the rows hold from 70 to about 120 nA (`make crossings`, run of 681cbc6, extracted blocks).
      - `make crossings`, doc/crossings.md
    * - P4
      - A second transient in one ngspice session cannot reuse the controller's co-simulation, so a bounce bench comparing two runs in one deck would compare against a controller that never clocks the switch.
