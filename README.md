@@ -18,7 +18,7 @@ The datasheet is doc/datasheet.md. The bench conventions are in doc/benches.md, 
 
 ## Results
 
-Every analog block is drawn, and every row below simulates the extractions of the core (switch, hold capacitor and buffer), the bias and the test mux, with the kit's inverters and buffers read from the kit's library GDS. Only the controller stays RTL, run in ngspice through d_cosim, so signoff's table prints the transistor rows as met on the extracted layouts. The figures come from `signoff run` of signoff/core.toml, bias.toml, testmux.toml and nonslew.toml on commit 681cbc6 in this working tree (the sign-off run of 681cbc6). Core, bias and test mux printed SIGNOFF PASS. nonslew printed SIGNOFF OPEN, because the project's own supply-bounce row misses its bound at fast and stands in signoff/pending. Worst is over the three corners, and over the fixed-seed samples where the row has them.
+Every analog block is drawn, and every row below simulates the extractions of the core (switch, hold capacitor and buffer), the bias and the test mux, with the kit's inverters and buffers read from the kit's library GDS. Only the controller stays RTL, run in ngspice through d_cosim, so signoff's table prints the transistor rows as met on the extracted layouts. The figures come from `signoff run` of signoff/core.toml, bias.toml, testmux.toml and nonslew.toml on commit 681cbc6 in this working tree (the sign-off run of 681cbc6). Core, bias and test mux printed SIGNOFF PASS. nonslew printed SIGNOFF OPEN, because the project's own supply-bounce row misses its bound at fast and stands in signoff/pending. Worst is over the three corners, and over the fixed-seed samples where the row has them. The .ci/run of 36896ef, after the model bench's through-mode deck was set to hold the WTA off, gave the same figures except the model's agreement with the transistors, 0.50 dB.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
