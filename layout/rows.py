@@ -14,8 +14,6 @@ RAIL_GAP = 0.55     # outer track to the tap strip
 STUB = 0.16
 RISER = 0.30        # Metal3 width
 SPAN = 0.38         # via pad
-
-
 NARROW = 0.3        # finger width below which the PCell draws 0.3 um contact pads
 
 
