@@ -19,7 +19,8 @@ build/plots/function_$(CORNER).png: rtl gds
 CORNERS := typical slow fast
 PLOTS := doc/plots/function_typical.png doc/plots/loop_gain_typical.png doc/plots/core_layout.png \
 	doc/plots/settle_corners.png doc/plots/psrr_corners.png doc/plots/hold_edge_typical.png \
-	doc/plots/spectrum_typical.png doc/plots/bias_layout.png doc/plots/testmux_layout.png
+	doc/plots/spectrum_typical.png doc/plots/bias_layout.png doc/plots/testmux_layout.png \
+	doc/plots/supply_step_corners.png
 
 plots: $(PLOTS)
 
@@ -50,6 +51,12 @@ doc/plots/psrr_corners.png: rtl gds
 	signoff sim $(CONFIG) psrr_sweep --corner typical,slow,fast -j 2 --samples 0
 	$(PYTHON) -m nonslew.plot psrr $(addprefix $(SIM).psrr_sweep/spec/psrr_sweep/,$(CORNERS)) \
 		$@ --title "PSRR from VDD to VOUT in through mode, extracted blocks"
+
+doc/plots/supply_step_corners.png: rtl gds
+	signoff sim $(CONFIG) supply_step --corner typical,slow,fast -j 2 --samples 0
+	$(PYTHON) -m nonslew.plot supply_step \
+		$(addprefix $(SIM).supply_step/spec/supply_step/,$(CORNERS)) $@ \
+		--title "held-sample change after a 20 mV step of VDD, extracted blocks"
 
 doc/plots/hold_edge_typical.png: rtl gds
 	signoff sim $(CONFIG) aperture --corner typical --samples 0

@@ -36,10 +36,12 @@ BENCHES = ["stability", "settle", "droop", "monitor", "function"]
 
 # REFERENCE CURRENT
 # The bench reference keeps its 100 MOhm and 1 pF, and only its source current moves.
-# Power binds at typical alone, so it runs there.
+# Power binds at typical alone, so it runs there. The startup row holds at every
+# corner, so the wake runs at all three.
 REFERENCE_SOURCE = "Iref VDD IREF 100n"
 REFERENCES = [("reference_70n", "70n"), ("reference_130n", "130n")]
-REFERENCE_RUNS = [(["stability", "settle"], ["slow", "fast"]), (["power"], ["typical"])]
+REFERENCE_RUNS = [(["stability", "settle"], ["slow", "fast"]), (["power"], ["typical"]),
+                  (["startup"], ["typical", "slow", "fast"])]
 
 
 def toml_value(value):
@@ -200,8 +202,9 @@ def record(figures, reference_figures, netlists, run):
             lines.append(f"| {bench} | {crossing} | {figure} | {shown} | {limit} | {status} |")
 
     lines += ["", "## Reference current", "",
-              "The same benches run with the bench reference's source at 70 and 130 nA in place "
-              "of 100 nA, with its 100 MOhm and 1 pF kept, at the sign-off corners named below.",
+              "The benches below run with the bench reference's source at 70 and 130 nA in place "
+              "of 100 nA, with its 100 MOhm and 1 pF kept, at the sign-off corners named beside "
+              "each figure.",
               "", "| bench | corner | reference | figure | value | limit | status |",
               "|---|---|---|---|---|---|---|"]
     for names, corners in REFERENCE_RUNS:

@@ -11,7 +11,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 from nonslew import measure  # noqa: E402
 from nonslew.post import (APERTURE_LEVELS, BAND, CYCLE, FIRST_EDGE,  # noqa: E402
-                          SETTLE_EVENTS, US, loop_gain)
+                          SETTLE_EVENTS, STEP_DELAYS, STEP_POLARITIES, US, loop_gain,
+                          supply_step_changes)
 
 BAND_MV = BAND * 1e3
 PSRR_LIMIT_DB = 40
@@ -104,6 +105,30 @@ def psrr_plot(folders, image, title):
     save(figure, image)
 
 
+def supply_step_plot(folders, image, title):
+    """Change of the ADC's held sample against the step's lead on its sampling instant,
+    both polarities, one colour per corner."""
+    figure, axes = plt.subplots(figsize=(6.4, 3.2), dpi=100)
+    delays = np.array(STEP_DELAYS) * 1e9
+    markers = {"fall": ("v", "--"), "rise": ("^", "-")}
+    for index, folder in enumerate(folders):
+        changes = supply_step_changes(measure.read_table(Path(folder) / "supply_step.txt"))
+        for polarity, _ in STEP_POLARITIES:
+            marker, style = markers[polarity]
+            values = [changes[polarity, delay][0] * 1e3 for delay in STEP_DELAYS]
+            axes.semilogx(delays, values, marker=marker, linestyle=style, linewidth=0.8,
+                          color=f"C{index}", label=f"{Path(folder).name}, VDD {polarity}s")
+    for level, label in ((BAND_MV, "0.4 mV band"), (-BAND_MV, None)):
+        axes.axhline(level, color="grey", linewidth=0.5, linestyle="--", label=label)
+    axes.axhline(0, color="grey", linewidth=0.3)
+    axes.set_xlabel("step ahead of the ADC's sampling instant (ns)")
+    axes.set_ylabel("change of the held sample (mV)")
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    save(figure, image)
+
+
 def aperture_plot(result, image, title):
     """Pins and HOLD around the two hold edges at which the channel steps."""
     wave = measure.read_table(result)
@@ -169,6 +194,7 @@ KINDS = {
     "spectrum": (spectrum_plot, False),
     "settle": (settle_plot, True),
     "psrr": (psrr_plot, True),
+    "supply_step": (supply_step_plot, True),
 }
 
 
@@ -177,7 +203,8 @@ def main():
     parser.add_argument("kind", choices=sorted(KINDS))
     parser.add_argument("result", type=Path, nargs="+",
                         help="the result file of a function or aperture run, or run folders "
-                             "(spec/BENCH/CORNER) of stability, settle, psrr_sweep and model runs")
+                             "(spec/BENCH/CORNER) of stability, settle, psrr_sweep, supply_step "
+                             "and model runs")
     parser.add_argument("image", type=Path)
     parser.add_argument("--title", default="schematic")
     args = parser.parse_args()

@@ -30,6 +30,18 @@ SETTLE_EVENTS = [(29 * US, 69 * US, 0.1, 0.5), (77 * US, 117 * US, 0.5, 0.1)]  #
 APERTURE_LEVELS = [0.1, 0.5, 0.1, 0.5]  # held levels of the aperture bench's cycles 1 to 4
 APERTURE_SKEW = 0.2e-9
 ADC_SETTLED = 0.5 * US      # after the window closes, when the ADC's sample no longer moves
+ADC_INSTANT = 6.0015 * US   # after the hold edge, ACQ through mid-supply
+
+# SUPPLY DISTURBANCES
+BOUNCE = 20e-3
+BOUNCE_PERIOD = 1 / 1.103125e6
+BOUNCE_PHASES = 16          # bounced cycles, each a sixteenth of a period later
+SUPPLY_STEP = 20e-3
+STEP_CHANNELS = [0.5, 0.1, 0.45, 0.15, 0.3, 0.4, 0.2]
+STEP_DELAYS = [20e-9, 50e-9, 100e-9, 200e-9, 500e-9, 1e-6, 2e-6]  # step before the ADC's instant
+STEP_POLARITIES = [("fall", -1), ("rise", 1)]   # cycles 8 to 14, then 15 to 21
+STEP_RETURN = 1 * US        # after the ADC's instant
+SUPPLY_TOLERANCE = 0.1      # of a step or bounce, on VDD
 
 
 def run_folder():
@@ -141,16 +153,98 @@ def function():
     emit("switch_delay_ns", measure.worst(delay) * 1e9)
 
 
+def bounce_phases(time, vdd, level, instants):
+    """Phase of the bounce at each instant, in periods after VDD last rose through level."""
+    rises = measure.falling_crossings(time, -vdd, -level)
+    phases = []
+    for instant in instants:
+        earlier = rises[(rises <= instant) & (rises > instant - 1.1 * BOUNCE_PERIOD)]
+        if len(earlier) == 0:
+            raise measure.MeasureError(f"no rising edge of the bounce in the period before "
+                                       f"{instant / US:g} us")
+        phases.append((instant - earlier[-1]) / BOUNCE_PERIOD)
+    return np.array(phases)
+
+
 def bounce():
-    """Held samples of the bounced half against the same channels in the clean half."""
+    """Held samples of the bounced cycles against the same channels in the clean cycles."""
     wave = table("bounce.txt")
     time = measure.column(wave, "time")
+    vdd = measure.column(wave, "v(vdd)")
     count = len(FUNCTION_CHANNELS)
-    instants = edges(1, 2 * count) + WINDOW_CLOSE + ADC_SETTLED
-    for name, node in (("bounce_mv", "v(xadc.sample)"), ("hold_bounce_mv", "v(xdut.xip.xcore.hold)")):
-        samples = measure.sample(time, measure.column(wave, node), instants)
-        change = samples[count:] - samples[:count]
-        emit(name, measure.worst(np.abs(change)) * 1e3)
+    clean_instants = edges(1, count) + WINDOW_CLOSE + ADC_SETTLED
+    bounced_instants = edges(1 + count, BOUNCE_PHASES) + WINDOW_CLOSE + ADC_SETTLED
+
+    # VDD quiet in the clean cycles, bounced in the others
+    _, quiet = measure.window(time, vdd, FIRST_EDGE, clean_instants[-1])
+    if np.ptp(quiet) > BOUNCE / 4:
+        raise measure.MeasureError(f"VDD moves by {np.ptp(quiet) * 1e3:.3g} mV in the clean cycles")
+    _, bounced = measure.window(time, vdd, bounced_instants[0] - CYCLE, bounced_instants[-1])
+    if abs(np.ptp(bounced) - BOUNCE) > SUPPLY_TOLERANCE * BOUNCE:
+        raise measure.MeasureError(f"the bounce on VDD is {np.ptp(bounced) * 1e3:.3g} mV "
+                                   f"peak to peak, not {BOUNCE * 1e3:g} mV")
+
+    # sixteen phases a sixteenth apart, at the ADC's instants
+    middle = 0.5 * (bounced.max() + bounced.min())
+    phases = bounce_phases(time, vdd, middle, edges(1 + count, BOUNCE_PHASES) + ADC_INSTANT)
+    drift = phases - phases[0] - np.arange(BOUNCE_PHASES) / BOUNCE_PHASES
+    if np.max(np.abs(drift - np.round(drift))) > 0.02:
+        raise measure.MeasureError("the bounced samples do not step by a sixteenth of a period")
+
+    repeats = BOUNCE_PHASES // count
+    for name, node in (("bounce", "v(xadc.sample)"), ("hold_bounce", "v(xdut.xip.xcore.hold)")):
+        values = measure.column(wave, node)
+        clean = np.tile(measure.sample(time, values, clean_instants), repeats)
+        change = np.abs(measure.sample(time, values, bounced_instants) - clean)
+        if name == "bounce":
+            bench, shifted = measure.worst(change[0::2]), measure.worst(change[1::2])
+            emit("bounce_bench_phases_mv", bench * 1e3)
+            emit("bounce_shifted_phases_mv", shifted * 1e3)
+        emit(f"{name}_mv", measure.worst(change) * 1e3)
+
+
+def delay_name(delay):
+    return f"{delay / US:g}us" if delay >= US else f"{delay * 1e9:g}ns"
+
+
+def supply_step_changes(wave):
+    """Changes of the ADC's sample and of the hold node in each stepped cycle against its
+    clean cycle, by polarity and delay. VDD must show each step where the deck puts it."""
+    time = measure.column(wave, "time")
+    vdd = measure.column(wave, "v(vdd)")
+    count = len(STEP_CHANNELS)
+    clean = edges(1, count)
+    changes = {}
+    for set_index, (polarity, sign) in enumerate(STEP_POLARITIES):
+        stepped = edges(1 + count * (set_index + 1), count)
+        for clean_edge, edge, delay in zip(clean, stepped, STEP_DELAYS):
+            name = f"{polarity} {delay_name(delay)}"
+
+            # VDD before, during and after the step, against the clean cycle
+            checks = ((-1.5 * delay, 0.0), (-0.5 * delay, sign * SUPPLY_STEP),
+                      (STEP_RETURN + ADC_SETTLED, 0.0))
+            for offset, expected in checks:
+                instants = np.array([clean_edge, edge]) + ADC_INSTANT + offset
+                clean_vdd, stepped_vdd = measure.sample(time, vdd, instants)
+                if abs(stepped_vdd - clean_vdd - expected) > SUPPLY_TOLERANCE * SUPPLY_STEP:
+                    raise measure.MeasureError(
+                        f"VDD of the {name} step is {(stepped_vdd - clean_vdd) * 1e3:.3g} mV "
+                        f"from the clean cycle {offset / US:g} us from the ADC's instant, "
+                        f"not {expected * 1e3:g} mV")
+
+            instants = np.array([clean_edge, edge]) + WINDOW_CLOSE + ADC_SETTLED
+            changes[polarity, delay] = tuple(
+                np.diff(measure.sample(time, measure.column(wave, node), instants))[0]
+                for node in ("v(xadc.sample)", "v(xdut.xip.xcore.hold)"))
+    return changes
+
+
+def supply_step():
+    changes = supply_step_changes(table("supply_step.txt"))
+    for (polarity, delay), (sample_change, _) in changes.items():
+        emit(f"step_{polarity}_{delay_name(delay)}_mv", sample_change * 1e3)
+    emit("hold_step_mv", measure.worst([abs(hold) for _, hold in changes.values()]) * 1e3)
+    emit("supply_step_mv", measure.worst([abs(sample) for sample, _ in changes.values()]) * 1e3)
 
 
 def aperture():
@@ -244,7 +338,7 @@ def stability():
 
 BENCHES = {name: globals()[name] for name in (
     "settle", "sfdr", "psrr", "droop", "noise", "function", "startup", "exthold", "stability",
-    "aperture", "bounce")}
+    "aperture", "bounce", "supply_step")}
 
 
 def main(argv=None):

@@ -198,43 +198,183 @@ def test_exthold_compares_slopes(run, capsys):
 
 # SUPPLY BOUNCE
 
-def bounce_result(folder, sample_change, hold_change):
-    """The function sequence twice, with the second half of each node moved by its changes."""
-    values = np.tile(post.FUNCTION_CHANNELS, 2)
-    time, clean = held_wave(values)
-    columns = {"time": time}
+BOUNCE_START = 176.949 * US
+
+
+def square(time, period, start=BOUNCE_START, amplitude=post.BOUNCE):
+    """1.2 V with a square wave from start on, high in the first half of each period."""
+    phase = np.mod((time - start) / period, 1.0)
+    bounce = np.where(phase < 0.5, amplitude / 2, -amplitude / 2)
+    return 1.2 + np.where(time >= start, bounce, 0.0)
+
+
+def bounce_result(folder, sample_change, hold_change, period=post.BOUNCE_PERIOD, **bounce):
+    """The function sequence three times, with the last sixteen samples moved by their changes."""
+    count = len(post.FUNCTION_CHANNELS)
+    time, clean = held_wave(np.tile(post.FUNCTION_CHANNELS, 3))
+    columns = {"time": time, "v(vdd)": square(time, period, **bounce)}
     for node, changes in (("v(xadc.sample)", sample_change), ("v(xdut.xip.xcore.hold)", hold_change)):
-        moved = np.concatenate([np.zeros(len(post.FUNCTION_CHANNELS)), changes])
-        _, shift = held_wave(moved)
+        _, shift = held_wave(np.concatenate([np.zeros(count), changes]))
         columns[node] = clean + shift
     write(folder, "bounce.txt", columns)
 
 
-@pytest.mark.parametrize("worst_last", [False, True])
-def test_bounce_takes_the_largest_change(run, capsys, worst_last):
-    changes = np.array([0.3e-3, -0.1e-3, 0.05e-3, 0.0, 0.2e-3, -0.25e-3, 0.1e-3, -0.6e-3])
-    if not worst_last:
-        changes = -changes[::-1]
-    bounce_result(run, changes, changes / 10)
+def bounce_changes(worse):
+    """Sixteen changes whose largest lies among the bench's phases (even) or the shifted ones."""
+    changes = np.array([0.1, -0.2, 0.05, 0.3, -0.15, 0.0, 0.25, -0.1,
+                        0.12, -0.05, 0.2, 0.08, -0.3, 0.1, 0.02, -0.04]) * 1e-3
+    if worse == "bench":
+        changes[6] = -0.55e-3
+    else:
+        changes[9] = 0.55e-3
+    return changes
+
+
+@pytest.mark.parametrize("worse", ["bench", "shifted"])
+def test_bounce_takes_the_worse_phase_set(run, capsys, worse):
+    changes = bounce_changes(worse)
+    bounce_result(run, changes, -changes / 10)
     post.bounce()
     printed = figures(capsys)
-    assert printed["bounce_mv"] == pytest.approx(0.6, abs=1e-6)
-    assert printed["hold_bounce_mv"] == pytest.approx(0.06, abs=1e-6)
+    bench, shifted = (0.55, 0.3) if worse == "bench" else (0.3, 0.55)
+    assert printed["bounce_bench_phases_mv"] == pytest.approx(bench, abs=1e-6)
+    assert printed["bounce_shifted_phases_mv"] == pytest.approx(shifted, abs=1e-6)
+    assert printed["bounce_mv"] == pytest.approx(0.55, abs=1e-6)
+    assert printed["hold_bounce_mv"] == pytest.approx(0.055, abs=1e-6)
+
+
+def test_bounce_compares_with_the_same_channel(run, capsys):
+    # every bounced sample reads its channel exactly, so a shifted comparison would show steps
+    bounce_result(run, np.zeros(16), np.zeros(16))
+    post.bounce()
+    assert figures(capsys)["bounce_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_bounce_at_eighths_fails(run):
+    bounce_result(run, np.zeros(16), np.zeros(16), period=1 / 1.10625e6)
+    with pytest.raises(post.measure.MeasureError, match="sixteenth"):
+        post.bounce()
+
+
+def test_bounce_missing_on_vdd_fails(run):
+    bounce_result(run, np.zeros(16), np.zeros(16), amplitude=0.0)
+    with pytest.raises(post.measure.MeasureError, match="peak to peak"):
+        post.bounce()
+
+
+def test_bounce_in_the_clean_cycles_fails(run):
+    bounce_result(run, np.zeros(16), np.zeros(16), start=100 * US)
+    with pytest.raises(post.measure.MeasureError, match="clean cycles"):
+        post.bounce()
 
 
 def test_bounce_without_sample_column_fails(run, capsys):
-    time = np.linspace(0, 340 * US, 3401)
-    write(run, "bounce.txt", {"time": time, "v(xdut.xip.xcore.hold)": np.full_like(time, 0.3)})
+    time, _ = held_wave(np.tile(post.FUNCTION_CHANNELS, 3))
+    write(run, "bounce.txt", {"time": time, "v(vdd)": square(time, post.BOUNCE_PERIOD),
+                              "v(xdut.xip.xcore.hold)": np.full_like(time, 0.3)})
     assert post.main(["bounce"]) == 1
     assert "no column v(xadc.sample)" in capsys.readouterr().err
 
 
 def test_bounce_short_record_fails(run, capsys):
-    time = np.linspace(0, 200 * US, 2001)
+    # the old sixteen-cycle record ends before the last bounced sample
+    time = np.linspace(0, 336 * US, 336001)
     level = np.full_like(time, 0.3)
-    write(run, "bounce.txt", {"time": time, "v(xadc.sample)": level, "v(xdut.xip.xcore.hold)": level})
+    write(run, "bounce.txt", {"time": time, "v(vdd)": square(time, post.BOUNCE_PERIOD),
+                              "v(xadc.sample)": level, "v(xdut.xip.xcore.hold)": level})
     assert post.main(["bounce"]) == 1
     assert "outside the record" in capsys.readouterr().err
+
+
+# SUPPLY STEP
+
+def step_points(signs):
+    """PWL of the steps on VDD, one per stepped cycle, each polarity with its own sign."""
+    count = len(post.STEP_CHANNELS)
+    points = [(0.0, 0.0)]
+    for set_index, sign in enumerate(signs):
+        stepped = post.edges(1 + count * (set_index + 1), count) + post.ADC_INSTANT
+        for instant, delay in zip(stepped, post.STEP_DELAYS):
+            level = sign * post.SUPPLY_STEP
+            points += [(instant - delay - 1e-9, 0.0), (instant - delay + 1e-9, level),
+                       (instant + post.STEP_RETURN - 1e-9, level),
+                       (instant + post.STEP_RETURN + 1e-9, 0.0)]
+    return points
+
+
+def step_result(folder, sample_change, hold_change, signs=(-1, 1), stop=440 * US):
+    """Seven channels three times on a 10 ns grid, the last fourteen samples moved."""
+    count = len(post.STEP_CHANNELS)
+    points = step_points(signs)
+    time = np.union1d(np.linspace(0, stop, int(round(stop / 10e-9)) + 1),
+                      [instant for instant, _ in points if instant <= stop])
+    edges = post.edges(1, 3 * count)
+
+    def staircase(values):
+        wave = np.full_like(time, values[0])
+        for edge, value in zip(edges, values):
+            wave[time >= edge] = value
+        return wave
+
+    clean = staircase(np.tile(post.STEP_CHANNELS, 3))
+    columns = {"time": time, "v(vdd)": 1.2 + np.interp(time, *zip(*points))}
+    for node, changes in (("v(xadc.sample)", sample_change), ("v(xdut.xip.xcore.hold)", hold_change)):
+        columns[node] = clean + staircase(np.concatenate([np.zeros(count), changes]))
+    write(folder, "supply_step.txt", columns)
+
+
+def step_changes(worse):
+    """Fourteen signed changes, falling steps first, with the largest in the given polarity."""
+    fall = [-0.31, -0.22, -0.15, -0.08, 0.03, 0.02, -0.01]
+    rise = [0.27, 0.2, 0.13, 0.07, -0.04, -0.02, 0.01]
+    if worse == "fall":
+        fall[1] = -0.45
+    else:
+        rise[2] = 0.45
+    return np.array(fall + rise) * 1e-3
+
+
+@pytest.mark.parametrize("worse", ["fall", "rise"])
+def test_supply_step_signed_changes_and_worst(run, capsys, worse):
+    changes = step_changes(worse)
+    step_result(run, changes, changes / 5)
+    post.supply_step()
+    printed = figures(capsys)
+    names = ["20ns", "50ns", "100ns", "200ns", "500ns", "1us", "2us"]
+    expected = dict(zip([f"step_fall_{name}_mv" for name in names] +
+                        [f"step_rise_{name}_mv" for name in names], changes * 1e3))
+    for name, value in expected.items():
+        assert printed[name] == pytest.approx(value, abs=1e-6), name
+    assert printed["supply_step_mv"] == pytest.approx(0.45, abs=1e-6)
+    assert printed["hold_step_mv"] == pytest.approx(0.09, abs=1e-6)
+
+
+def test_supply_step_without_steps_fails(run):
+    step_result(run, np.zeros(14), np.zeros(14), signs=(0, 0))
+    with pytest.raises(post.measure.MeasureError, match="fall 20ns step"):
+        post.supply_step()
+
+
+def test_supply_step_swapped_polarity_fails(run):
+    step_result(run, np.zeros(14), np.zeros(14), signs=(1, -1))
+    with pytest.raises(post.measure.MeasureError, match="not -20 mV"):
+        post.supply_step()
+
+
+def test_supply_step_short_record_fails(run, capsys):
+    # the last stepped sample is read at 435.5 us
+    step_result(run, np.zeros(14), np.zeros(14), stop=430 * US)
+    assert post.main(["supply_step"]) == 1
+    assert "outside the record" in capsys.readouterr().err
+
+
+def test_supply_step_without_vdd_fails(run, capsys):
+    time = np.linspace(0, 440 * US, 4401)
+    level = np.full_like(time, 0.3)
+    write(run, "supply_step.txt", {"time": time, "v(xadc.sample)": level,
+                                   "v(xdut.xip.xcore.hold)": level})
+    assert post.main(["supply_step"]) == 1
+    assert "no column v(vdd)" in capsys.readouterr().err
 
 
 # LOOP GAIN

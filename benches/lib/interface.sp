@@ -49,11 +49,16 @@ Xpower PD PD_N VDRV VSS sg13g2_inv_1
 * a square wave of that peak-to-peak value, centred on zero and with 2 ns
 * edges, in series with VDD from bounce_start on. The default start of 1 s lies
 * beyond every run, so decks without a bounce get no extra breakpoints.
+* steps is a string of PWL points (time and voltage pairs, as a .param of the
+* deck) put in series with VDD only. Its default is a single point at zero,
+* which adds no breakpoint.
 .subckt bench_supply VDD VDRV IREF ramp=0.2u ripple=0 bounce=0 bounce_start=1 bounce_period=1u
++ steps={"0 0"}
 Vsupply VDDS RIPPLE pwl(0 0 {ramp} {vdd})
 Vripple RIPPLE SQUARE sin(0 {ripple} 1k)
 Vsquare SQUARE CENTRE pulse(0 {bounce} {bounce_start} 2n 2n {bounce_period/2-2n} {bounce_period})
-Vcentre CENTRE 0 pwl(0 0 {bounce_start} 0 {bounce_start+2n} {-bounce/2})
+Vcentre CENTRE STEP pwl(0 0 {bounce_start} 0 {bounce_start+2n} {-bounce/2})
+Vstep STEP 0 pwl({steps})
 Rsupply VDDS VDD 1
 Vdrive VDRV 0 pwl(0 0 {ramp} {vdd})
 Xref VDD IREF bench_iref
