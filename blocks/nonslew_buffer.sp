@@ -2,18 +2,20 @@
 
 * INPUT PAIR
 * 5 x 4 um per side at L 1 um runs 125 nA per side at 6 nA/um, deep in weak inversion.
-* The wells sit on VDD, so body effect lifts the tail most at 0.1 V in (the drains keep about
+* The wells sit near VDD, so body effect lifts the tail most at 0.1 V in (the drains keep about
 * 0.3 V at ff 70 C) and least at 0.5 V in, where the tail still keeps 0.21 V at ss 1.08 V 0 C.
-XM1A STAGE1 INP TAIL VDD sg13_lv_pmos w=4u l=1u
-XM1B STAGE1 INP TAIL VDD sg13_lv_pmos w=4u l=1u
-XM1C STAGE1 INP TAIL VDD sg13_lv_pmos w=4u l=1u
-XM1D STAGE1 INP TAIL VDD sg13_lv_pmos w=4u l=1u
-XM1E STAGE1 INP TAIL VDD sg13_lv_pmos w=4u l=1u
-XM2A MIRROR FB TAIL VDD sg13_lv_pmos w=4u l=1u
-XM2B MIRROR FB TAIL VDD sg13_lv_pmos w=4u l=1u
-XM2C MIRROR FB TAIL VDD sg13_lv_pmos w=4u l=1u
-XM2D MIRROR FB TAIL VDD sg13_lv_pmos w=4u l=1u
-XM2E MIRROR FB TAIL VDD sg13_lv_pmos w=4u l=1u
+* Their own well PWELL is not VDD itself, because the pair's gate-to-well capacitance put
+* about 1% of every supply step on the hold node.
+XM1A STAGE1 INP TAIL PWELL sg13_lv_pmos w=4u l=1u
+XM1B STAGE1 INP TAIL PWELL sg13_lv_pmos w=4u l=1u
+XM1C STAGE1 INP TAIL PWELL sg13_lv_pmos w=4u l=1u
+XM1D STAGE1 INP TAIL PWELL sg13_lv_pmos w=4u l=1u
+XM1E STAGE1 INP TAIL PWELL sg13_lv_pmos w=4u l=1u
+XM2A MIRROR FB TAIL PWELL sg13_lv_pmos w=4u l=1u
+XM2B MIRROR FB TAIL PWELL sg13_lv_pmos w=4u l=1u
+XM2C MIRROR FB TAIL PWELL sg13_lv_pmos w=4u l=1u
+XM2D MIRROR FB TAIL PWELL sg13_lv_pmos w=4u l=1u
+XM2E MIRROR FB TAIL PWELL sg13_lv_pmos w=4u l=1u
 
 * MIRROR LOAD
 * 50 nA/um at L 2 um, the density and length of the second-stage units, so STAGE1 rests
@@ -36,8 +38,8 @@ XT9 TAIL IBT VDDT VDDT sg13_lv_pmos w=2u l=4u
 XTM MONITOR IBT VDDT VDDT sg13_lv_pmos w=2u l=4u
 
 * MONITOR CASCODE
-* one fifth of a pair side with its well on VDD as well, so its source sits where the tail node sits
-XMC IMON OUT MONITOR VDD sg13_lv_pmos w=4u l=1u
+* one fifth of a pair side in the pair's well, so its source sits where the tail node sits
+XMC IMON OUT MONITOR PWELL sg13_lv_pmos w=4u l=1u
 
 * TAIL BIAS
 * two units take IBT, so each tail unit carries 25 nA and the tail 250 nA.
@@ -62,72 +64,56 @@ XM6L OUT STAGE1 VSS VSS sg13_lv_nmos w=2.5u l=2u
 * 1.5 uA quiescent, six times the tail, keeps the output pole clear of the crossover with the test bus on OUT.
 * Keep the pull-up at L 2 um because L 4 um doubles the gate load on IB2 and leaves a 1 us tail after a boost.
 XP2D IB2 IB2 VDD VDD sg13_lv_pmos w=2u l=2u
-XP00 OUT IB2 VDD VDD sg13_lv_pmos w=2u l=2u
-XP01 OUT IB2 VDD VDD sg13_lv_pmos w=2u l=2u
-XP02 OUT IB2 VDD VDD sg13_lv_pmos w=2u l=2u
-XP03 OUT IB2 VDD VDD sg13_lv_pmos w=2u l=2u
-XP04 OUT IB2 VDD VDD sg13_lv_pmos w=2u l=2u
-XP05 OUT IB2 VDD VDD sg13_lv_pmos w=2u l=2u
-XP06 OUT IB2 VDD VDD sg13_lv_pmos w=2u l=2u
-XP07 OUT IB2 VDD VDD sg13_lv_pmos w=2u l=2u
-XP08 OUT IB2 VDD VDD sg13_lv_pmos w=2u l=2u
-XP09 OUT IB2 VDD VDD sg13_lv_pmos w=2u l=2u
-XP10 OUT IB2 VDD VDD sg13_lv_pmos w=2u l=2u
-XP11 OUT IB2 VDD VDD sg13_lv_pmos w=2u l=2u
-XP12 OUT IB2 VDD VDD sg13_lv_pmos w=2u l=2u
-XP13 OUT IB2 VDD VDD sg13_lv_pmos w=2u l=2u
-XP14 OUT IB2 VDD VDD sg13_lv_pmos w=2u l=2u
-XP15 OUT IB2 VDD VDD sg13_lv_pmos w=2u l=2u
-XP16 OUT IB2 VDD VDD sg13_lv_pmos w=2u l=2u
-XP17 OUT IB2 VDD VDD sg13_lv_pmos w=2u l=2u
-XP18 OUT IB2 VDD VDD sg13_lv_pmos w=2u l=2u
-XP19 OUT IB2 VDD VDD sg13_lv_pmos w=2u l=2u
-XP20 OUT IB2 VDD VDD sg13_lv_pmos w=2u l=2u
-XP21 OUT IB2 VDD VDD sg13_lv_pmos w=2u l=2u
-XP22 OUT IB2 VDD VDD sg13_lv_pmos w=2u l=2u
-XP23 OUT IB2 VDD VDD sg13_lv_pmos w=2u l=2u
-XP24 OUT IB2 VDD VDD sg13_lv_pmos w=2u l=2u
-XP25 OUT IB2 VDD VDD sg13_lv_pmos w=2u l=2u
-XP26 OUT IB2 VDD VDD sg13_lv_pmos w=2u l=2u
-XP27 OUT IB2 VDD VDD sg13_lv_pmos w=2u l=2u
-XP28 OUT IB2 VDD VDD sg13_lv_pmos w=2u l=2u
-XP29 OUT IB2 VDD VDD sg13_lv_pmos w=2u l=2u
+XP00 PULLMID IB2 VDD VDD sg13_lv_pmos w=2u l=2u
+XP01 PULLMID IB2 VDD VDD sg13_lv_pmos w=2u l=2u
+XP02 PULLMID IB2 VDD VDD sg13_lv_pmos w=2u l=2u
+XP03 PULLMID IB2 VDD VDD sg13_lv_pmos w=2u l=2u
+XP04 PULLMID IB2 VDD VDD sg13_lv_pmos w=2u l=2u
+XP05 PULLMID IB2 VDD VDD sg13_lv_pmos w=2u l=2u
+XP06 PULLMID IB2 VDD VDD sg13_lv_pmos w=2u l=2u
+XP07 PULLMID IB2 VDD VDD sg13_lv_pmos w=2u l=2u
+XP08 PULLMID IB2 VDD VDD sg13_lv_pmos w=2u l=2u
+XP09 PULLMID IB2 VDD VDD sg13_lv_pmos w=2u l=2u
+XP10 PULLMID IB2 VDD VDD sg13_lv_pmos w=2u l=2u
+XP11 PULLMID IB2 VDD VDD sg13_lv_pmos w=2u l=2u
+XP12 PULLMID IB2 VDD VDD sg13_lv_pmos w=2u l=2u
+XP13 PULLMID IB2 VDD VDD sg13_lv_pmos w=2u l=2u
+XP14 PULLMID IB2 VDD VDD sg13_lv_pmos w=2u l=2u
+XP15 PULLMID IB2 VDD VDD sg13_lv_pmos w=2u l=2u
+XP16 PULLMID IB2 VDD VDD sg13_lv_pmos w=2u l=2u
+XP17 PULLMID IB2 VDD VDD sg13_lv_pmos w=2u l=2u
+XP18 PULLMID IB2 VDD VDD sg13_lv_pmos w=2u l=2u
+XP19 PULLMID IB2 VDD VDD sg13_lv_pmos w=2u l=2u
+XP20 PULLMID IB2 VDD VDD sg13_lv_pmos w=2u l=2u
+XP21 PULLMID IB2 VDD VDD sg13_lv_pmos w=2u l=2u
+XP22 PULLMID IB2 VDD VDD sg13_lv_pmos w=2u l=2u
+XP23 PULLMID IB2 VDD VDD sg13_lv_pmos w=2u l=2u
+XP24 PULLMID IB2 VDD VDD sg13_lv_pmos w=2u l=2u
+XP25 PULLMID IB2 VDD VDD sg13_lv_pmos w=2u l=2u
+XP26 PULLMID IB2 VDD VDD sg13_lv_pmos w=2u l=2u
+XP27 PULLMID IB2 VDD VDD sg13_lv_pmos w=2u l=2u
+XP28 PULLMID IB2 VDD VDD sg13_lv_pmos w=2u l=2u
+XP29 PULLMID IB2 VDD VDD sg13_lv_pmos w=2u l=2u
 
-* PULL-UP GATE DECOUPLING
-* IB2 carries the bias mirror's current, which the reference's capacitance to VDD
-* modulates above 100 kHz, so the pull-up's gate is held to VDD by XCD. XSC opens
-* while the pull-up is boosted, so the boost moves IB2 alone, and on release XCD
-* puts back the quiescent level it kept.
-XCD DECAP VDD cap_cmim w=51.6u l=51.6u
-XSC0 IB2 DECOFF DECAP VDD sg13_lv_pmos w=0.5u l=0.5u
-XSC1 IB2 DECOFF DECAP VDD sg13_lv_pmos w=0.5u l=0.5u
-XSC2 IB2 DECOFF DECAP VDD sg13_lv_pmos w=0.5u l=0.5u
-XSC3 IB2 DECOFF DECAP VDD sg13_lv_pmos w=0.5u l=0.5u
-* WINUPB falls only to about 0.4 V in a boost, so an inverter would leave XSC half on.
-* XDP against the 10 nA of XDN turns XSC off as WINUPB leaves VDD, before XSP
-* conducts. XDN closes XSC again about 1 us after the boost, once IB2 has
-* recovered on its own, so that XCD and IB2 share little charge.
-XDP DECOFF WINUPB VDD VDD sg13_lv_pmos w=0.5u l=0.5u
-* XLK gives DECAP a DC level while a boost is held, without which the stability
-* bench's operating point fails. As a diode from DECAP it conducts only the boost's
-* drop on IB2 below threshold, so a real boost takes little charge from XCD.
-XLK DECAP DECAP IB2 VSS sg13_lv_nmos w=0.3u l=5u
-XDN DECOFF PEAKREF VSS VSS sg13_lv_nmos w=0.5u l=2u
+* PULL-UP CASCODE
+* A 20 mV supply step changed the pull-up's current through its output resistance and
+* through its drain junctions and gate overlap on OUT. The cascode's gate follows VDD, so
+* the pull-up keeps its VSD, and only 16 um of drain sits on OUT.
+XPC0 OUT VCASP PULLMID VDD sg13_lv_pmos w=2u l=0.5u
+XPC1 OUT VCASP PULLMID VDD sg13_lv_pmos w=2u l=0.5u
+XPC2 OUT VCASP PULLMID VDD sg13_lv_pmos w=2u l=0.5u
+XPC3 OUT VCASP PULLMID VDD sg13_lv_pmos w=2u l=0.5u
+XPC4 OUT VCASP PULLMID VDD sg13_lv_pmos w=2u l=0.5u
+XPC5 OUT VCASP PULLMID VDD sg13_lv_pmos w=2u l=0.5u
+XPC6 OUT VCASP PULLMID VDD sg13_lv_pmos w=2u l=0.5u
+XPC7 OUT VCASP PULLMID VDD sg13_lv_pmos w=2u l=0.5u
+XCPD VCASP VCASP VDD VDD sg13_lv_pmos w=0.3u l=10u $ 0.5 V below VDD at 40 nA, near strong inversion
+XCPN VCASP PEAKREF VSS VSS sg13_lv_nmos w=2u l=2u $ four peak-reference units, 40 nA
 
-* DECOUPLING CHARGE AT WAKE
-* XCD starts from 0 V after power-down, which the 50 nA bias alone would take
-* tens of microseconds to charge. Until two pull-up units on IB2 carry more than
-* the 10 nA of XDL, XSW keeps XCD on IB2 through the boosts as well, so the
-* limiter charges it. A boost lowers IB2, which only holds XSW further off.
-* The 0.5 um units fit the control row and have the pull-up's W/L.
-XSW0 IB2 CHARGED DECAP VDD sg13_lv_pmos w=0.5u l=0.5u
-XSW1 IB2 CHARGED DECAP VDD sg13_lv_pmos w=0.5u l=0.5u
-XSW2 IB2 CHARGED DECAP VDD sg13_lv_pmos w=0.5u l=0.5u
-XSW3 IB2 CHARGED DECAP VDD sg13_lv_pmos w=0.5u l=0.5u
-XDT0 CHARGED IB2 VDD VDD sg13_lv_pmos w=0.5u l=0.5u
-XDT1 CHARGED IB2 VDD VDD sg13_lv_pmos w=0.5u l=0.5u
-XDL CHARGED PEAKREF VSS VSS sg13_lv_nmos w=0.5u l=2u
-XOC CHARGED PD VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+* PAIR WELL
+* A diode from VDD carries only the well's leakage, so PWELL sits 0.1 to 0.2 V below VDD
+* and follows it with a time constant of microseconds.
+XWELL PWELL PWELL VDD PWELL sg13_lv_pmos w=1u l=1u
 
 * COMPENSATION
 * Cc of 1.5 pF against the 250 nA tail keeps the crossover near 380 kHz and lowers kT/Cc noise.
@@ -183,13 +169,20 @@ XND7 WINDOWN SENSEFB VSS VSS sg13_lv_nmos w=0.5u l=2u
 XND8 WINDOWN SENSEFB VSS VSS sg13_lv_nmos w=0.5u l=2u
 
 * PEAK REFERENCE
+* 40 nA in four units charges XKC about 2 us after power-down, which the pull-up's cascode waits for
 XKD0 IBPK IBPK VDD VDD sg13_lv_pmos w=1u l=2u
 XKD1 IBPK IBPK VDD VDD sg13_lv_pmos w=1u l=2u
 XKD2 IBPK IBPK VDD VDD sg13_lv_pmos w=1u l=2u
 XKD3 IBPK IBPK VDD VDD sg13_lv_pmos w=1u l=2u
 XKD4 IBPK IBPK VDD VDD sg13_lv_pmos w=1u l=2u
-XKM PEAKREF IBPK VDD VDD sg13_lv_pmos w=1u l=2u
-XKN PEAKREF PEAKREF VSS VSS sg13_lv_nmos w=0.5u l=2u
+XKM0 PEAKREF IBPK VDD VDD sg13_lv_pmos w=1u l=2u
+XKM1 PEAKREF IBPK VDD VDD sg13_lv_pmos w=1u l=2u
+XKM2 PEAKREF IBPK VDD VDD sg13_lv_pmos w=1u l=2u
+XKM3 PEAKREF IBPK VDD VDD sg13_lv_pmos w=1u l=2u
+XKN0 PEAKREF PEAKREF VSS VSS sg13_lv_nmos w=0.5u l=2u
+XKN1 PEAKREF PEAKREF VSS VSS sg13_lv_nmos w=0.5u l=2u
+XKN2 PEAKREF PEAKREF VSS VSS sg13_lv_nmos w=0.5u l=2u
+XKN3 PEAKREF PEAKREF VSS VSS sg13_lv_nmos w=0.5u l=2u
 * holds the limiter gate against the kick through 45 limiter fingers when the switches close
 XKC PEAKREF VSS cap_cmim w=12u l=12u
 
@@ -208,7 +201,7 @@ XHD2 WINDOWNB IBW VDD VDD sg13_lv_pmos w=1u l=2u
 XHD3 WINDOWNB IBW VDD VDD sg13_lv_pmos w=1u l=2u
 
 * BOOST OUTPUTS
-* limiters are fingered copies of the 10 nA peak reference, 30 for the tail (about 2.7 uA with two bias units)
+* limiters are fingered copies of one 10 nA peak-reference unit, 30 for the tail (about 2.7 uA with two bias units)
 * and 15 for the pull-up (about 8 uA), because a stronger pull-up outruns the Miller node and crowbars the second stage
 XSU LIMTAIL WINUPB IBT VDD sg13_lv_pmos w=2u l=0.5u
 XSD LIMTAIL WINDOWNB IBT VDD sg13_lv_pmos w=2u l=0.5u

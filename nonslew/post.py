@@ -244,7 +244,7 @@ def supply_step():
     for (polarity, delay), (sample_change, _) in changes.items():
         emit(f"step_{polarity}_{delay_name(delay)}_mv", sample_change * 1e3)
     emit("hold_step_mv", measure.worst([abs(hold) for _, hold in changes.values()]) * 1e3)
-    emit("supply_step_mv", measure.worst([abs(sample) for sample, _ in changes.values()]) * 1e3)
+    emit("step_mv", measure.worst([abs(sample) for sample, _ in changes.values()]) * 1e3)
 
 
 def aperture():

@@ -345,7 +345,7 @@ def test_supply_step_signed_changes_and_worst(run, capsys, worse):
                         [f"step_rise_{name}_mv" for name in names], changes * 1e3))
     for name, value in expected.items():
         assert printed[name] == pytest.approx(value, abs=1e-6), name
-    assert printed["supply_step_mv"] == pytest.approx(0.45, abs=1e-6)
+    assert printed["step_mv"] == pytest.approx(0.45, abs=1e-6)
     assert printed["hold_step_mv"] == pytest.approx(0.09, abs=1e-6)
 
 
