@@ -98,16 +98,13 @@ XP29 PULLMID IB2 VDD VDD sg13_lv_pmos w=2u l=2u
 * PULL-UP CASCODE
 * A 20 mV supply step changed the pull-up's current through its output resistance and
 * through its drain junctions and gate overlap on OUT. The cascode's gate follows VDD, so
-* the pull-up keeps its VSD, and only 16 um of drain sits on OUT.
+* the pull-up keeps its VSD, and only 8 um of drain and gate overlap sits on OUT.
 XPC0 OUT VCASP PULLMID VDD sg13_lv_pmos w=2u l=0.5u
 XPC1 OUT VCASP PULLMID VDD sg13_lv_pmos w=2u l=0.5u
 XPC2 OUT VCASP PULLMID VDD sg13_lv_pmos w=2u l=0.5u
 XPC3 OUT VCASP PULLMID VDD sg13_lv_pmos w=2u l=0.5u
-XPC4 OUT VCASP PULLMID VDD sg13_lv_pmos w=2u l=0.5u
-XPC5 OUT VCASP PULLMID VDD sg13_lv_pmos w=2u l=0.5u
-XPC6 OUT VCASP PULLMID VDD sg13_lv_pmos w=2u l=0.5u
-XPC7 OUT VCASP PULLMID VDD sg13_lv_pmos w=2u l=0.5u
 XCPD VCASP VCASP VDD VDD sg13_lv_pmos w=0.3u l=10u $ 0.5 V below VDD at 40 nA, near strong inversion
+XCPC VDD VCASP VDD VDD sg13_lv_pmos w=5u l=5u $ holds VCASP to VDD through a step, against the gate overlap on OUT
 XCPN VCASP PEAKREF VSS VSS sg13_lv_nmos w=2u l=2u $ four peak-reference units, 40 nA
 
 * PAIR WELL

@@ -44,6 +44,8 @@ DEVICE_GROUPS = {
 JUNCTION_GROUPS = {
     "pullup_drain_junctions": ("nonslew_buffer", r"XP\d\d"),
     "pair_drain_junctions": ("nonslew_buffer", r"XM[12][A-E]"),
+    "cascode_drain_junctions": ("nonslew_buffer", r"XPC\d"),
+    "tail_drain_junctions": ("nonslew_buffer", r"XT\d|XTM"),
 }
 INSTANCE_GROUPS = {
     "tail_units_vddt": "tail",
@@ -71,6 +73,10 @@ def netlist(corner, schematic):
 
 
 def quiet_cells(cells, group):
+    if group and "+" in group:
+        for part in group.split("+"):
+            cells = quiet_cells(cells, part)
+        return cells
     if group in JUNCTION_GROUPS:
         return small_junctions(cells, *JUNCTION_GROUPS[group])
     if group not in DEVICE_GROUPS:
@@ -123,9 +129,9 @@ def small_junctions(cells, cell, pattern):
     return "\n".join(lines) + "\n"
 
 
-def deck(header, group, step, probes=()):
-    quiet = INSTANCE_GROUPS.get(group)
-    supply = {name: "VDDQ" if quiet == name else "VDD" for name in ("tail", "mux", "bias", "drivers")}
+def deck(header, group, step, probes=(), channel=0.3):
+    quiet = [INSTANCE_GROUPS.get(part) for part in (group or "").split("+")]
+    supply = {name: "VDDQ" if name in quiet else "VDD" for name in ("tail", "mux", "bias", "drivers")}
     edge = f"pwl(0 {{vdd}} {STEP_AT} {{vdd}} {STEP_AT + 2e-9} {{vdd{step:+}}})" if step else "{vdd}"
     return f"""{header}
 .include cells.spice
@@ -148,7 +154,7 @@ Xdrive_smon SMON SMON_RTL {supply['drivers']} 0 sg13g2_buf_1
 Xdrive_sout SOUT SOUT_RTL {supply['drivers']} 0 sg13g2_buf_1
 Vpower PD_N 0 {{vdd}}
 Xdrive_pd PD PD_N VDRV 0 sg13g2_inv_1
-Vchannel SOURCE 0 0.3
+Vchannel SOURCE 0 {channel}
 Xsource SOURCE VIN 0 bench_source
 Vacquire ACQ_S 0 pulse(0 {{vdd}} 9.1u 1n 1n 5.9u 20u)
 Xadc VOUT ACQ_S VDRV 0 bench_adc
@@ -167,10 +173,10 @@ wrdata step.txt v(vout) v(xadc.sample) v(xcore.hold) {" ".join(f"v({probe})" for
 """
 
 
-def run(folder, header, cells, group, step, probes=()):
+def run(folder, header, cells, group, step, probes=(), channel=0.3):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(cells)
-    (folder / "run.sp").write_text(deck(header, group, step, probes))
+    (folder / "run.sp").write_text(deck(header, group, step, probes, channel))
     (folder / ".spiceinit").write_text(
         (Path(subprocess.run(["sh", "-c", "echo $PDK_ROOT"], capture_output=True, text=True).stdout.strip())
          / "ihp-sg13g2/libs.tech/ngspice/.spiceinit").read_text())
@@ -198,6 +204,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--extracted", action="store_true", help="whole response only, on the extraction")
     parser.add_argument("--step", type=float, default=-0.02)
+    parser.add_argument("--channel", type=float, default=0.3)
     parser.add_argument("--replace", nargs="*", default=[], help="netlists whose subcircuits replace signoff's")
     parser.add_argument("--name", default="", help="run folder suffix")
     parser.add_argument("--probe", nargs="*", default=[], help="nodes to print just before the step")
@@ -213,7 +220,7 @@ def main(argv=None):
     jobs = [("clean", None, 0), ("full", None, args.step)] + [(group, group, args.step) for group in groups]
     with ThreadPoolExecutor(args.jobs) as pool:
         waves = dict(zip([name for name, _, _ in jobs], pool.map(
-            lambda job: run(base / job[0], header, quiet_cells(cells, job[1]), job[1], job[2], args.probe), jobs)))
+            lambda job: run(base / job[0], header, quiet_cells(cells, job[1]), job[1], job[2], args.probe, args.channel), jobs)))
 
     for probe in args.probe:
         time = measure.column(waves["clean"], "time")
