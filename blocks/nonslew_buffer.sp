@@ -38,8 +38,10 @@ XT9 TAIL IBT VDDT VDDT sg13_lv_pmos w=2u l=4u
 XTM MONITOR IBT VDDT VDDT sg13_lv_pmos w=2u l=4u
 
 * MONITOR CASCODE
-* one fifth of a pair side in the pair's well, so its source sits where the tail node sits
-XMC IMON OUT MONITOR PWELL sg13_lv_pmos w=4u l=1u
+* Outside TM 01 nothing sinks IMON, so the channel sits at VDD and its gate capacitance
+* couples every supply step into OUT. The device is kept small for that, which lets its
+* source sit some tens of mV from the tail node and costs the copy well under 1%.
+XMC IMON OUT MONITOR PWELL sg13_lv_pmos w=0.5u l=0.5u
 
 * TAIL BIAS
 * two units take IBT, so each tail unit carries 25 nA and the tail 250 nA.
