@@ -39,8 +39,8 @@ XTM MONITOR IBT VDDT VDDT sg13_lv_pmos w=2u l=4u
 
 * MONITOR CASCODE
 * Outside TM 01 nothing sinks IMON, so the channel sits at VDD and its gate capacitance
-* couples every supply step into OUT. The device is kept small for that, which lets its
-* source sit some tens of mV from the tail node and costs the copy well under 1%.
+* couples every supply step into OUT. The device is kept small for that. Its source then
+* sits apart from the tail node, which moved the copy by under 0.5% on the schematic.
 XMC IMON OUT MONITOR PWELL sg13_lv_pmos w=0.5u l=0.5u
 
 * TAIL BIAS

@@ -24,11 +24,12 @@ DELAYS_NS = [20, 50, 100, 200, 500, 1000, 2000]
 DEVICE_GROUPS = {
     "pair_wells": ("nonslew_buffer", r"XM[12][A-E]", [3]),
     "pullup_and_decoupling": ("nonslew_buffer", r"XP\d\d|XP2D|XCD|XSC\d|XSW\d|XDT\d|XDP", [1, 2, 3]),
-    "pullup_cascode": ("nonslew_buffer", r"XPC\d|XCPD", [3, 2]),
+    "pullup_cascode": ("nonslew_buffer", r"XPC\d|XCPD|XCPC", [0, 2, 3]),
     "pullup_diode": ("nonslew_buffer", r"XP2D", [2, 3]),
     "pullup_units": ("nonslew_buffer", r"XP\d\d", [2, 3]),
     "cascode_units": ("nonslew_buffer", r"XPC\d", [3]),
     "cascode_diode": ("nonslew_buffer", r"XCPD", [2, 3]),
+    "monitor_unit": ("nonslew_buffer", r"XTM", [2, 3]),
     "pair_well_diode": ("nonslew_buffer", r"XWELL", [2]),
     "tail_and_bias_diodes": ("nonslew_buffer", r"XT\d|XTM|XTD\d", [2, 3]),
     "monitor_cascode": ("nonslew_buffer", r"XMC", [3]),
@@ -93,7 +94,7 @@ def quiet_cells(cells, group):
             inside = False
         elif inside and words and re.fullmatch(pattern, words[0], re.IGNORECASE):
             for terminal in terminals:
-                if words[1 + terminal].upper() == "VDD":
+                if words[1 + terminal].upper() in ("VDD", "VDDT"):
                     words[1 + terminal] = "VDDQ"
                     moved += 1
             lines[index] = " ".join(words)
