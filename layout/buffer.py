@@ -14,27 +14,27 @@ UNITS = {
     "buf_mirror": ("nmos", 2.5, 2, 1),
     "buf_pullup": ("pmos", 30, 2, 15),
     "buf_pullup_diode": ("pmos", 2, 2, 1),
-    "buf_decouple": ("pmos", 2, 0.5, 4),
+    "buf_cascode": ("pmos", 16, 0.5, 8),
+    "buf_cascode_diode": ("pmos", 0.3, 10, 1),
+    "buf_well": ("pmos", 1, 1, 1),
     "buf_wta_five": ("pmos", 5, 2, 5),
     "buf_wta_four": ("pmos", 4, 2, 4),
-    "buf_wta_one": ("pmos", 1, 2, 1),
     "buf_sense": ("pmos", 0.8, 1, 1),
     "buf_boost": ("pmos", 2, 0.5, 1),
     "buf_plogic": ("pmos", 0.5, 0.5, 1),
     "buf_comparator": ("nmos", 4.5, 2, 9),
     "buf_comparator_one": ("nmos", 0.5, 2, 1),
+    "buf_peak_four": ("nmos", 2, 2, 4),
     "buf_limit_tail": ("nmos", 15, 2, 30),
     "buf_limit_pull": ("nmos", 7.5, 2, 15),
     "buf_inverter": ("nmos", 1, 1, 1),
     "buf_force": ("nmos", 0.3, 1, 1),
     "buf_nlogic": ("nmos", 0.5, 0.5, 1),
     "buf_discharge": ("nmos", 1, 0.5, 1),
-    "buf_leak": ("nmos", 0.3, 5, 1),
 }
 PASSIVES = {
     "buf_cc": ("cmim", {"w": "31.6u", "l": "31.6u"}),
     "buf_kc": ("cmim", {"w": "12u", "l": "12u"}),
-    "buf_cd": ("cmim", {"w": "51.6u", "l": "51.6u"}),
     "buf_rz": ("rppd", {"w": "0.5u", "l": "60u", "b": "0"}),
 }
 
@@ -48,7 +48,7 @@ def draw(labels=True):
     comparator_y = limiter_y + 7.9
     sense_y = comparator_y + 11.2
     pullup_y = sense_y + 8.6
-    second_y = pullup_y + 6.8
+    second_y = pullup_y + 7.42
     pair_y = second_y + 9.2
     tail_y = pair_y + 10.0
     rz_y = tail_y + 4.0
@@ -61,20 +61,22 @@ def draw(labels=True):
 
     # INPUT PAIR
     # ABBAABBAAB leaves the two centroids 0.2 units apart, the closest that five and five allow in one row.
-    # The dummies have every terminal on VDD, so LVS drops them.
-    pair = Row(block, pair_y, 4, strips=["TAIL", "STAGE1", "MIRROR", "MONITOR IMON"],
-               gates=["INP", "FB", "IBT OUT"], rail=("ntap1", "VDD"), x=left)
-    for _ in range(2):
-        pair.device("buf_tail", ["VDD", None], "IBT", tie=[1])
-    pair.device("buf_pair", ["VDD", "VDD"], tie=[0])
+    # The row's well is PWELL, a net that never leaves its tap strip, and XWELL holds it from VDD. The tail
+    # row's tap strip must keep its nBuLay 2.2 um from this well (NBL.d), and keeps 2.5 um.
+    # The row starts at 14.88 to keep the pair under the tail row's risers.
+    # The dummies have every terminal on PWELL, so LVS drops them.
+    pair = Row(block, pair_y, 4, strips=["TAIL", "STAGE1", "MIRROR", "MONITOR IMON VDD"],
+               gates=["INP", "FB", "OUT"], rail=("ntap1", "PWELL"), x=14.88)
+    pair.device("buf_well", ["VDD", "PWELL"], tie=[1])
+    pair.device("buf_pair", ["PWELL", "PWELL"], tie=[0])
     for side in "ABBAABBAAB":
         if side == "A":
             pair.device("buf_pair", ["TAIL", "STAGE1"], "INP")
         else:
             pair.device("buf_pair", ["TAIL", "MIRROR"], "FB")
-    pair.device("buf_pair", ["VDD", "VDD"], tie=[0])
+    pair.device("buf_pair", ["PWELL", "PWELL"], tie=[0])
     pair.device("buf_pair", ["MONITOR", "IMON"], "OUT")
-    pair.close(begin=4.4)
+    pair.close()
 
     # MIRROR LOAD AND SECOND STAGE
     # The PD devices sit at the left end, so that PD runs nowhere near the STAGE1 gate track.
@@ -91,11 +93,19 @@ def draw(labels=True):
             second.device("buf_mirror", ["VSS", "OUT"], "STAGE1")
     second.close(begin=5.1)
 
-    # PULL-UP
-    pullup = Row(block, pullup_y, 2, strips=["OUT"], gates=["IB2"], flip=True, rail=("ntap1", "VDD"), x=left)
+    # PULL-UP AND CASCODE
+    # The tail-bias diodes need a well on VDD, so they lead this row. PULLMID runs on the outer track.
+    # The cascode sits at the right end with OUT on its four inner strips, and one riser takes them up
+    # to the second stage.
+    pullup = Row(block, pullup_y, 2, strips=["OUT IBT", "PULLMID"], gates=["IB2 VCASP"], flip=True,
+                 rail=("ntap1", "VDD"), x=left)
+    for _ in range(2):
+        pullup.device("buf_tail", ["VDD", "IBT"], tie=[1])
     pullup.device("buf_pullup_diode", ["VDD", None], "IB2", tie=[1])
     for _ in range(2):
-        pullup.device("buf_pullup", ["VDD", "OUT"] * 8, "IB2")
+        pullup.device("buf_pullup", ["VDD", "PULLMID"] * 8, "IB2")
+    pullup.device("buf_cascode", ["PULLMID", "OUT"] * 4 + ["PULLMID"], "VCASP")
+    pullup.device("buf_cascode_diode", ["VDD", None], "VCASP", tie=[1])
     pullup.close(begin=4.4)
 
     # WTA SENSE PAIR AND BIAS MIRRORS
@@ -117,7 +127,7 @@ def draw(labels=True):
     bias.device("buf_wta_four", ["VDD", "WINUPB", "VDD", "WINUPB", "VDD"], "IBW")
     bias.device("buf_wta_four", ["VDD", "WINDOWNB", "VDD", "WINDOWNB", "VDD"], "IBW")
     bias.device("buf_wta_five", ["VDD", None] * 3, "IBPK", tie=[1, 3, 5])
-    bias.device("buf_wta_one", ["VDD", "PEAKREF"], "IBPK")
+    bias.device("buf_wta_four", ["VDD", "PEAKREF", "VDD", "PEAKREF", "VDD"], "IBPK")
     bias.device("buf_boost", ["IBT", "LIMTAIL"], "WINUPB")
     bias.device("buf_boost", ["IBT", "LIMTAIL"], "WINDOWNB")
     bias.device("buf_boost", ["IB2", "LIMPULL"], "WINUPB")
@@ -134,13 +144,12 @@ def draw(labels=True):
     comparator.device("buf_comparator", ["VSS", "WINDOWN"] * 5, "SENSEFB")
     comparator.device("buf_inverter", ["VSS", "WINUPB"], "WINUP")
     comparator.device("buf_inverter", ["VSS", "WINDOWNB"], "WINDOWN")
-    comparator.device("buf_comparator_one", ["VSS", None], "PEAKREF", tie=[1])
+    comparator.device("buf_peak_four", ["VSS", None, "VSS", None, "VSS"], "PEAKREF", tie=[1, 3])
     comparator.device("buf_limit_pull", ["VSS", "LIMPULL"] * 8, "PEAKREF")
     comparator.close(begin=5.1)
 
     # LIMITER AND NMOS CONTROL
-    limiter = Row(block, limiter_y, 0.5, strips=["VDD LIMTAIL", "WINUP DECOFF", "WINDOWN CHARGED", "WENB PDB DECAP",
-                                                    "PEAKREF IB2"],
+    limiter = Row(block, limiter_y, 0.5, strips=["VDD LIMTAIL", "WINUP VCASP", "WINDOWN", "WENB PDB", "PEAKREF"],
                   gates=["PEAKREF WFORCE", "WFORCEFB WEN", "WENB", "PD"], rail=("ptap1", "VSS"), x=left)
     limiter.device("buf_force", ["VDD", "WINUP"], "WFORCE")
     limiter.device("buf_force", ["VDD", "WINDOWN"], "WFORCEFB")
@@ -152,37 +161,24 @@ def draw(labels=True):
     limiter.device("buf_nlogic", ["VSS", "WINUP"], "PD")
     limiter.device("buf_nlogic", ["VSS", "WINDOWN"], "PD")
     limiter.device("buf_limit_tail", ["VSS", "LIMTAIL"] * 15 + ["VSS"], "PEAKREF")
-    limiter.device("buf_comparator_one", ["VSS", "DECOFF"], "PEAKREF")
-    limiter.device("buf_comparator_one", ["VSS", "CHARGED"], "PEAKREF")
-    limiter.device("buf_nlogic", ["VSS", "CHARGED"], "PD")
-    limiter.device("buf_leak", ["DECAP", "IB2"], tie=[0])
-    limiter.close(begin=5.1, end=110.0)
+    # cascode bias sink, four peak-reference units
+    limiter.device("buf_peak_four", ["VSS", "VCASP", "VSS", "VCASP", "VSS"], "PEAKREF")
+    limiter.close(begin=5.1)
 
     # PMOS CONTROL
-    control = Row(block, control_y, 0.5, strips=["IBW DECOFF", "WINUPB", "WINDOWNB", "IBT IBPK DECAP", "IB2", "WENB",
-                                                 "PDB CHARGED"],
-                  gates=["WEN PDB WINUPB CHARGED", "PD DECOFF IB2"], flip=True, rail=("ntap1", "VDD"), x=left)
+    control = Row(block, control_y, 0.5, strips=["IBW", "WINUPB", "WINDOWNB", "IBT IBPK", "IB2", "WENB", "PDB"],
+                  gates=["WEN PDB", "PD"], flip=True, rail=("ntap1", "VDD"), x=left)
     for drain in ("IBW", "WINUPB", "WINDOWNB", "WENB"):
         control.device("buf_plogic", ["VDD", drain], "WEN")
     control.device("buf_plogic", ["VDD", "PDB"], "PD")
     for drain in ("IBT", "IB2", "IBW", "IBPK", "WINUPB", "WINDOWNB"):
         control.device("buf_plogic", ["VDD", drain], "PDB")
-
-    # PULL-UP GATE DECOUPLING
-    # The switches and the detector continue the control row past the WINUPB riser, and its tap strip runs on
-    # to the decoupling capacitor, whose bottom plate it feeds.
-    cd_x = 120.0
-    control.x = 61.0
-    control.device("buf_plogic", ["VDD", "DECOFF"], "WINUPB")
-    control.device("buf_decouple", ["IB2", "DECAP", "IB2", "DECAP", "IB2"], "DECOFF")
-    control.device("buf_decouple", ["IB2", "DECAP", "IB2", "DECAP", "IB2"], "CHARGED")
-    for _ in range(2):
-        control.device("buf_plogic", ["VDD", "CHARGED"], "IB2")
-    control.close(begin=4.4, end=cd_x + 1.5)
+    control.close(begin=4.4)
 
     # COMPENSATION
     # Rz is turned to lie along x. Its contact pads then sit 0.28 um beyond each end of the 60 um body.
     # Each top plate leaves through a TopMetal1 strap to a Metal5 island beside its bottom plate.
+    # Cc stands clear above the pull-up row's right end, so no VDD shape lies under its OUT plate.
     rz_x, rz_mid = 80.0, rz_y + 0.25
     block.place("buf_rz", rz_x, rz_y, rotation=math.pi / 2)
     block.wire(kit.METAL1, [(19.0, rz_mid), (rz_x - 60.28, rz_mid)], 0.3)
@@ -190,7 +186,7 @@ def draw(labels=True):
     block.via(80.9, rz_mid, 1, 5)
     block.rect(kit.METAL5, 80.6, rz_mid - 0.7, 82.4, rz_mid + 0.7)
     block.rect(kit.TOPVIA1, 81.64, rz_mid - 0.21, 82.06, rz_mid + 0.21)
-    cc_x, cc_y = 84.5, rz_y + 2.0 - 31.6
+    cc_x, cc_y = 84.5, pullup.rail_y + 1.6
     block.place("buf_cc", cc_x, cc_y)
     block.rect(kit.TOPMETAL1, 81.03, rz_mid - 0.82, cc_x + 1.0, rz_mid + 0.82)
     out_y = second.tracks["strip", "OUT"]
@@ -210,29 +206,17 @@ def draw(labels=True):
     block.via(104.5, limiter.rail_y, 1, 5)
     block.rect(kit.METAL5, 104.2, limiter.rail_y - 0.3, 104.8, kc_y)
 
-    # DECOUPLING CAPACITOR
-    cd_y = control.rail_y + 1.6
-    block.place("buf_cd", cd_x, cd_y)
-    strap_y = cd_y + 4.0
-    block.riser("DECAP", cd_x - 2.6, [control.strip("DECAP"), (strap_y, 2)])
-    block.via(cd_x - 2.6, strap_y, 3, 5)
-    block.rect(kit.METAL5, cd_x - 2.9, strap_y - 0.7, cd_x - 1.3, strap_y + 0.7)
-    block.rect(kit.TOPVIA1, cd_x - 2.11, strap_y - 0.21, cd_x - 1.69, strap_y + 0.21)
-    block.rect(kit.TOPMETAL1, cd_x - 2.72, strap_y - 0.82, cd_x + 1.0, strap_y + 0.82)
-    block.via(cd_x + 1.0, control.rail_y, 1, 5)
-    block.rect(kit.METAL5, cd_x + 0.7, control.rail_y - 0.3, cd_x + 1.3, cd_y)
-
     # RISERS TO THE EDGES
     # The supply tap strips reach into the left margin, where the supply risers land on them.
     bottom = 0.19
     block.riser("INP", 0.6, [pair.gate("INP"), sense.gate("INP")])
     block.riser("FB", 1.3, [pair.gate("FB"), sense.gate("FB")])
-    block.riser("IBT", 2.0, [tail.gate("IBT"), pair.gate("IBT"), sense.strip("IBT"), control.strip("IBT"),
+    block.riser("IBT", 2.0, [tail.gate("IBT"), pullup.strip("IBT"), sense.strip("IBT"), control.strip("IBT"),
                              (bottom, 2)])
     block.riser("IB2", 2.7, [pullup.gate("IB2"), sense.strip("IB2"), control.strip("IB2"), (bottom, 2)])
     block.riser("PD", 3.4, [second.gate("PD"), limiter.gate("PD"), control.gate("PD"), (bottom, 2)])
     block.riser("VDDT", 4.1, [tail.rail(), (bottom, 2)])
-    block.riser("VDD", 4.8, [pair.rail(), pullup.rail(), limiter.strip("VDD"), control.rail(), (bottom, 2)])
+    block.riser("VDD", 4.8, [pair.strip("VDD"), pullup.rail(), limiter.strip("VDD"), control.rail(), (bottom, 2)])
     block.riser("VSS", 5.5, [second.rail(), comparator.rail(), limiter.rail(), (bottom, 2)])
     block.riser("WFORCE", 7.44, [limiter.gate("WFORCE"), (bottom, 2)])
     block.riser("WFORCEFB", 9.72, [limiter.gate("WFORCEFB"), (bottom, 2)])
@@ -247,8 +231,8 @@ def draw(labels=True):
         block.riser("TAIL", x, [tail.strip("TAIL"), pair.strip("TAIL")])
     block.riser("MONITOR", 43.3, [tail.strip("MONITOR"), pair.strip("MONITOR")])
     block.riser("MIRROR", 31.0, [pair.strip("MIRROR"), second.gate("MIRROR")])
-    block.riser("OUT", 47.0, [pair.gate("OUT"), second.strip("OUT"), pullup.strip("OUT")])
-    block.riser("OUT", 70.0, [second.strip("OUT"), pullup.strip("OUT")])
+    block.riser("OUT", 47.0, [pair.gate("OUT"), second.strip("OUT")])
+    block.riser("OUT", 97.3, [second.strip("OUT"), pullup.strip("OUT")])
     block.riser("VDD", 29.5, [pullup.rail(), bias.rail()])
 
     # WTA RISERS
@@ -260,20 +244,19 @@ def draw(labels=True):
     block.riser("WTAIL", 23.9, [sense.strip("WTAIL"), sense.rail()])
     block.riser("SENSEFB", 33.5, [sense.strip("SENSEFB"), comparator.strip("SENSEFB")])
     block.riser("WINUPB", 59.9, [bias.strip("WINUPB"), bias.gate("WINUPB"), comparator.strip("WINUPB"),
-                                 control.strip("WINUPB"), control.gate("WINUPB")])
+                                 control.strip("WINUPB")])
     block.riser("WINDOWNB", 66.5, [bias.strip("WINDOWNB"), bias.gate("WINDOWNB"), comparator.strip("WINDOWNB"),
                                    control.strip("WINDOWNB")])
     block.riser("PEAKREF", 90.5, [bias.strip("PEAKREF"), comparator.gate("PEAKREF"), limiter.gate("PEAKREF"),
                                   limiter.strip("PEAKREF")])
     block.riser("LIMTAIL", 93.4, [bias.strip("LIMTAIL"), limiter.strip("LIMTAIL")])
-    block.riser("LIMPULL", 97.0, [bias.strip("LIMPULL"), comparator.strip("LIMPULL")])
+    block.riser("LIMPULL", 103.3, [bias.strip("LIMPULL"), comparator.strip("LIMPULL")])
     block.riser("WENB", 15.1, [limiter.gate("WENB"), limiter.strip("WENB"), control.strip("WENB")])
     block.riser("PDB", 18.1, [limiter.strip("PDB"), control.strip("PDB"), control.gate("PDB")])
-    block.riser("DECOFF", 63.9, [control.gate("DECOFF"), control.strip("DECOFF"), limiter.strip("DECOFF")])
-    block.riser("CHARGED", 71.2, [control.gate("CHARGED"), control.strip("CHARGED"), limiter.strip("CHARGED")])
-    block.riser("IB2", 75.0, [control.gate("IB2"), control.strip("IB2")])
-    block.riser("DECAP", 105.6, [limiter.strip("DECAP"), control.strip("DECAP")])
-    block.riser("IB2", 108.6, [limiter.strip("IB2"), control.strip("IB2")])
+
+    # CASCODE BIAS
+    # VCASP rises past the right end of the WTA rows, under the VSS plate of the peak reference capacitor.
+    block.riser("VCASP", 106.0, [limiter.strip("VCASP"), pullup.gate("VCASP")])
 
     # PORTS
     for net in ("INP", "FB"):
