@@ -105,9 +105,13 @@ XPC0 OUT VCASP PULLMID VDD sg13_lv_pmos w=2u l=0.5u
 XPC1 OUT VCASP PULLMID VDD sg13_lv_pmos w=2u l=0.5u
 XPC2 OUT VCASP PULLMID VDD sg13_lv_pmos w=2u l=0.5u
 XPC3 OUT VCASP PULLMID VDD sg13_lv_pmos w=2u l=0.5u
-XCPD VCASP VCASP VDD VDD sg13_lv_pmos w=0.3u l=10u $ 0.5 V below VDD at 40 nA, near strong inversion
+* XCPD sits 0.5 V below VDD at the 40 nA of four peak-reference units, near strong inversion
+XCPD VCASP VCASP VDD VDD sg13_lv_pmos w=0.3u l=10u
 XCPC VDD VCASP VDD VDD sg13_lv_pmos w=5u l=5u $ holds VCASP to VDD through a step, against the gate overlap on OUT
-XCPN VCASP PEAKREF VSS VSS sg13_lv_nmos w=2u l=2u $ four peak-reference units, 40 nA
+XCPN0 VCASP PEAKREF VSS VSS sg13_lv_nmos w=0.5u l=2u
+XCPN1 VCASP PEAKREF VSS VSS sg13_lv_nmos w=0.5u l=2u
+XCPN2 VCASP PEAKREF VSS VSS sg13_lv_nmos w=0.5u l=2u
+XCPN3 VCASP PEAKREF VSS VSS sg13_lv_nmos w=0.5u l=2u
 
 * PAIR WELL
 * A diode from VDD carries only the well's leakage, so PWELL sits 0.1 to 0.2 V below VDD
@@ -182,7 +186,7 @@ XKN0 PEAKREF PEAKREF VSS VSS sg13_lv_nmos w=0.5u l=2u
 XKN1 PEAKREF PEAKREF VSS VSS sg13_lv_nmos w=0.5u l=2u
 XKN2 PEAKREF PEAKREF VSS VSS sg13_lv_nmos w=0.5u l=2u
 XKN3 PEAKREF PEAKREF VSS VSS sg13_lv_nmos w=0.5u l=2u
-* holds the limiter gate against the kick through 45 limiter fingers when the switches close
+* holds the limiter gate against the kick through 49 fingers when the switches close
 XKC PEAKREF VSS cap_cmim w=12u l=12u
 
 * BOOST DRIVERS

@@ -14,7 +14,9 @@ UNITS = {
     "buf_mirror": ("nmos", 2.5, 2, 1),
     "buf_pullup": ("pmos", 30, 2, 15),
     "buf_pullup_diode": ("pmos", 2, 2, 1),
-    "buf_cascode": ("pmos", 16, 0.5, 8),
+    "buf_cascode": ("pmos", 8, 0.5, 4),
+    "buf_cascode_cap": ("pmos", 5, 5, 1),
+    "buf_monitor": ("pmos", 0.5, 0.5, 1),
     "buf_cascode_diode": ("pmos", 0.3, 10, 1),
     "buf_well": ("pmos", 1, 1, 1),
     "buf_wta_five": ("pmos", 5, 2, 5),
@@ -75,7 +77,7 @@ def draw(labels=True):
         else:
             pair.device("buf_pair", ["TAIL", "MIRROR"], "FB")
     pair.device("buf_pair", ["PWELL", "PWELL"], tie=[0])
-    pair.device("buf_pair", ["MONITOR", "IMON"], "OUT")
+    pair.device("buf_monitor", ["MONITOR", "IMON"], "OUT")
     pair.close()
 
     # MIRROR LOAD AND SECOND STAGE
@@ -95,8 +97,8 @@ def draw(labels=True):
 
     # PULL-UP AND CASCODE
     # The tail-bias diodes need a well on VDD, so they lead this row. PULLMID runs on the outer track.
-    # The cascode sits at the right end with OUT on its four inner strips, and one riser takes them up
-    # to the second stage.
+    # The cascode sits at the right end with OUT on its two inner strips, and one riser takes them up
+    # to the second stage. XCPC is a MOS capacitor from VCASP to the row's VDD.
     pullup = Row(block, pullup_y, 2, strips=["OUT IBT", "PULLMID"], gates=["IB2 VCASP"], flip=True,
                  rail=("ntap1", "VDD"), x=left)
     for _ in range(2):
@@ -104,8 +106,9 @@ def draw(labels=True):
     pullup.device("buf_pullup_diode", ["VDD", None], "IB2", tie=[1])
     for _ in range(2):
         pullup.device("buf_pullup", ["VDD", "PULLMID"] * 8, "IB2")
-    pullup.device("buf_cascode", ["PULLMID", "OUT"] * 4 + ["PULLMID"], "VCASP")
+    pullup.device("buf_cascode", ["PULLMID", "OUT"] * 2 + ["PULLMID"], "VCASP")
     pullup.device("buf_cascode_diode", ["VDD", None], "VCASP", tie=[1])
+    pullup.device("buf_cascode_cap", ["VDD", "VDD"], "VCASP")
     pullup.close(begin=4.4)
 
     # WTA SENSE PAIR AND BIAS MIRRORS
