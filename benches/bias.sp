@@ -3,7 +3,7 @@ nonslew bias: output currents into the buffer's own mirror inputs
 .include benches/lib/interface.sp
 
 * SUPPLY
-Vsupply VDD 0 {vdd}
+Vsupply VDD 0 dc {vdd} ac 1
 
 * REFERENCES
 * the bench reference with its shunt, and a bare 100 nA source
@@ -60,5 +60,33 @@ foreach output bench_ibt_na bench_ib2_na bench_ibw_na bench_ibpk_na ideal_ibt_na
 end
 let output_error_pct = (high - low + abs(high + low - 100)) * 100 / 50 / 2
 print output_error_pct
+
+* SUPPLY SENSITIVITY
+* current change per volt of VDD with the bench reference, whose 1 pF to VDD
+* injects into the diode
+ac dec 20 1k 10meg
+let ibt_na_per_v = mag(i(v.xload_bench.vibt)) * 1e9
+let ib2_na_per_v = mag(i(v.xload_bench.vib2)) * 1e9
+let ibw_na_per_v = mag(i(v.xload_bench.vibw)) * 1e9
+let ibpk_na_per_v = mag(i(v.xload_bench.vibpk)) * 1e9
+meas ac ibt_1mhz_na_per_v find ibt_na_per_v at=1meg
+meas ac ib2_1mhz_na_per_v find ib2_na_per_v at=1meg
+meas ac ibw_1mhz_na_per_v find ibw_na_per_v at=1meg
+meas ac ibpk_1mhz_na_per_v find ibpk_na_per_v at=1meg
+let worst = ibt_na_per_v
+foreach output ibt_na_per_v ib2_na_per_v ibw_na_per_v ibpk_na_per_v
+  let worst = (worst + $output + abs(worst - $output)) / 2
+end
+let bias_supply_na_per_v = vecmax(worst)
+let point = 0
+let found = -1
+while point < length(worst)
+  if worst[point] >= bias_supply_na_per_v
+    let found = point
+  end
+  let point = point + 1
+end
+let bias_supply_khz = real(frequency[found]) / 1e3
+print bias_supply_na_per_v bias_supply_khz
 .endc
 .end

@@ -40,15 +40,41 @@ XMIB13 DIODE DIODE VSS VSS sg13_lv_nmos w=0.4u l=10u
 XMIB14 DIODE DIODE VSS VSS sg13_lv_nmos w=0.4u l=10u
 XMIB15 DIODE DIODE VSS VSS sg13_lv_nmos w=0.4u l=10u
 
-* POWER-DOWN SWITCHES
+* POWER-DOWN
+* Power-down grounds the cascode line, which cuts every output, and leaves the gate
+* line on the diode, so the outputs come back as soon as the cascodes do.
 * Minimum 0.13 um devices leak least at ff 70 C, and the lines carry no DC current.
 XMINVN RUN PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMINVP RUN PD VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMPASSB DIODE RUN GATE VSS sg13_lv_nmos w=0.3u l=0.13u
 XMPASSCN IREF RUN CASCODE VSS sg13_lv_nmos w=0.3u l=0.13u
 XMPASSCP IREF PD CASCODE VDD sg13_lv_pmos w=0.3u l=0.13u
-XMOFFB GATE PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMOFFC CASCODE PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* GATE LINE FILTER
+* The bench reference's 1 pF to VDD drives the diode above 100 kHz. The output gates
+* take the diode's level through four thick-oxide devices, because a thin-oxide
+* megohm passes nanoamps of gate current into the line at ff 70 C. With XCFILT the
+* corner is 36 kHz at typical, 13 kHz at slow and 62 kHz at fast.
+XMFILT1 DIODE SMOOTH FILTER1 VSS sg13_hv_nmos w=0.3u l=10u $ 0.75 MOhm with the line at 0.17 V, 3 at slow, 0.45 at fast
+XMFILT2 FILTER1 SMOOTH FILTER2 VSS sg13_hv_nmos w=0.3u l=10u
+XMFILT3 FILTER2 SMOOTH FILTER3 VSS sg13_hv_nmos w=0.3u l=10u
+XMFILT4 FILTER3 SMOOTH GATE VSS sg13_hv_nmos w=0.3u l=10u
+XCFILT VSS GATE cap_cmim w=52u l=20u $ as large as the mirror it covers, GATE on the bottom plate
+* The filter's gates put whatever SMOOTH carries onto the gate line through their
+* capacitance, so SMOOTH is VDD through 2.4 MOhm of thick oxide, low-passed near
+* 1 MHz. It stays up in power-down, and the filter with it.
+XMFEED1 FEED VSS VDD VDD sg13_hv_pmos w=0.3u l=10u $ 1.2 MOhm, 1.0 to 1.7 over the corners
+XMFEED2 SMOOTH VSS FEED VDD sg13_hv_pmos w=0.3u l=10u
+
+* FILTER BYPASS
+* The gate line is shorted to the diode while PD is high and for about 20 us after RUN
+* rises, at power-up and at each release of PD. Alone, the filter would take over 120 us
+* to charge the line at slow, and the release of PD kicks the line by 4 mV as the middle
+* nodes rise, which it would take 40 us to settle.
+XMSHORTPD DIODE PD GATE VSS sg13_lv_nmos w=0.3u l=0.13u
+XMSHORTUP DIODE WAKE GATE VSS sg13_lv_nmos w=0.3u l=0.13u
+XCWAKE WAKE RUN cap_cmim w=12u l=12u $ 0.2 pF, linear where a MOS capacitor would be depleted with WAKE high
+XMWAKE WAKE GATE VSS VSS sg13_lv_nmos w=0.3u l=10u $ three quarters of a mirror unit, so WAKE falls over about 20 us
 
 * TAIL OUTPUT
 XMTB1 IBT_MID GATE VSS VSS sg13_lv_nmos w=0.4u l=10u

@@ -52,6 +52,7 @@ INSTANCE_GROUPS = {
     "tail_units_vddt": "tail",
     "test_mux": "mux",
     "bias_and_reference": "bias",
+    "reference": "reference",
     "control_drivers": "drivers",
 }
 
@@ -132,7 +133,7 @@ def small_junctions(cells, cell, pattern):
 
 def deck(header, group, step, probes=(), channel=0.3):
     quiet = [INSTANCE_GROUPS.get(part) for part in (group or "").split("+")]
-    supply = {name: "VDDQ" if name in quiet else "VDD" for name in ("tail", "mux", "bias", "drivers")}
+    supply = {name: "VDDQ" if name in quiet else "VDD" for name in ("tail", "mux", "bias", "drivers", "reference")}
     edge = f"pwl(0 {{vdd}} {STEP_AT} {{vdd}} {STEP_AT + 2e-9} {{vdd{step:+}}})" if step else "{vdd}"
     return f"""{header}
 .include cells.spice
@@ -142,7 +143,7 @@ Vquiet VDDQ 0 {{vdd}}
 Vsupply VDDS 0 {edge}
 Rsupply VDDS VDD 1
 Vdrive VDRV 0 {{vdd}}
-Xref {supply['bias']} IREF bench_iref
+Xref {supply['reference'] if 'reference' in quiet else supply['bias']} IREF bench_iref
 Vck CK_RTL 0 pwl(0 0 1u 0 1.001u {{vdd}} 9u {{vdd}} 9.001u 0)
 Vthru THRU_RTL 0 pwl(0 {{vdd}} 1u {{vdd}} 1.001u 0)
 Vwen WEN_RTL 0 pwl(0 0 1u 0 1.001u {{vdd}})
