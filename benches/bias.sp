@@ -1,4 +1,4 @@
-nonslew bias: output currents into the buffer's own mirror inputs
+nonslew bias: output currents and their change with VDD, into the buffer's own mirror inputs
 
 .include benches/lib/interface.sp
 
@@ -73,6 +73,8 @@ meas ac ibt_1mhz_na_per_v find ibt_na_per_v at=1meg
 meas ac ib2_1mhz_na_per_v find ib2_na_per_v at=1meg
 meas ac ibw_1mhz_na_per_v find ibw_na_per_v at=1meg
 meas ac ibpk_1mhz_na_per_v find ibpk_na_per_v at=1meg
+
+* worst over outputs and frequencies, and where it falls
 let worst = ibt_na_per_v
 foreach output ibt_na_per_v ib2_na_per_v ibw_na_per_v ibpk_na_per_v
   let worst = (worst + $output + abs(worst - $output)) / 2

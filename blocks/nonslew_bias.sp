@@ -5,7 +5,7 @@
 * 50 nA between a bare 100 nA (47 nA out) and the bench reference, whose 100 MOhm shunt adds
 * 5 to 11 nA at the pin's 0.2 to 0.56 V (53 nA out).
 * In power-down the stack stays on and the pin keeps its working voltage, so the
-* reference current still flows to VSS here and the mirror wakes in about 3 us.
+* reference current still flows to VSS here and the mirror wakes within 2 us.
 * 0.4 x 10 um units run at about 10 nA with the diode above 4 kT/q at ff 70 C and
 * 28 um2 per output, a compromise between matching and the charge the pin must refill.
 * 0.3 x 0.5 um cascodes hold each copy within 1% from 0.5 to 0.9 V.
@@ -42,7 +42,8 @@ XMIB15 DIODE DIODE VSS VSS sg13_lv_nmos w=0.4u l=10u
 
 * POWER-DOWN
 * Power-down grounds the cascode line, which cuts every output, and leaves the gate
-* line on the diode, so the outputs come back as soon as the cascodes do.
+* line on the diode, so the outputs come back as soon as the cascodes do. Note that the
+* cut cascodes then leak about 45 nA at ff 70 C, since the mirror units stay on.
 * Minimum 0.13 um devices leak least at ff 70 C, and the lines carry no DC current.
 XMINVN RUN PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMINVP RUN PD VDD VDD sg13_lv_pmos w=0.3u l=0.13u
