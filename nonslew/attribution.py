@@ -13,7 +13,8 @@ from nonslew import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "attribution"
-STEP_AT = 13e-6
+START = 25e-6
+STEP_AT = START + 13e-6
 DELAYS_NS = [20, 50, 100, 200, 500, 1000, 2000]
 
 # DEVICE GROUPS
@@ -23,7 +24,7 @@ DELAYS_NS = [20, 50, 100, 200, 500, 1000, 2000]
 # response with that group on VDDQ.
 DEVICE_GROUPS = {
     "pair_wells": ("nonslew_buffer", r"XM[12][A-E]", [3]),
-    "pullup_and_decoupling": ("nonslew_buffer", r"XP\d\d|XP2D|XCD|XSC\d|XSW\d|XDT\d|XDP", [1, 2, 3]),
+    "pullup": ("nonslew_buffer", r"XP\d\d|XP2D", [1, 2, 3]),
     "pullup_cascode": ("nonslew_buffer", r"XPC\d|XCPD|XCPC", [0, 2, 3]),
     "pullup_diode": ("nonslew_buffer", r"XP2D", [2, 3]),
     "pullup_units": ("nonslew_buffer", r"XP\d\d", [2, 3]),
@@ -31,6 +32,7 @@ DEVICE_GROUPS = {
     "cascode_diode": ("nonslew_buffer", r"XCPD", [2, 3]),
     "monitor_unit": ("nonslew_buffer", r"XTM", [2, 3]),
     "pair_well_diode": ("nonslew_buffer", r"XWELL", [2]),
+    "pair_well_chain": ("nonslew_buffer", r"XWR1", [0]),
     "tail_and_bias_diodes": ("nonslew_buffer", r"XT\d|XTM|XTD\d", [2, 3]),
     "monitor_cascode": ("nonslew_buffer", r"XMC", [3]),
     "wta": ("nonslew_buffer", r"XW[DT]\d|XWI.|XWF.|XH[UD]\d|XK[DM]\d?|XS[UDP]|XF[UD]|XE\w+|XPD[PN]|XO\w+",
@@ -53,25 +55,32 @@ INSTANCE_GROUPS = {
     "test_mux": "mux",
     "bias_and_reference": "bias",
     "reference": "reference",
+    "core_vdd": "core",
     "control_drivers": "drivers",
 }
 
 
-def netlist(corner, schematic):
+def netlist(corner, schematic, reuse=False):
     """Run signoff's psrr_sweep at the corner and return its header and cells."""
+    folder = ROOT / "build/signoff/nonslew.sim.psrr_sweep/spec/psrr_sweep" / corner
+    if reuse:
+        return header_of(folder), (folder / "cells.spice").read_text()
     command = ["signoff", "sim", "signoff/nonslew.toml", "psrr_sweep", "--corner", corner,
                "--samples", "0"] + (["--schematic"] if schematic else [])
     # signoff exits non-zero when a row of the bench misses, so the run is judged by its figures line
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if f"psrr_sweep {corner}:" not in result.stdout:
         raise SystemExit(f"attribution: signoff gave no netlist\n{result.stdout}{result.stderr}")
-    folder = ROOT / "build/signoff/nonslew.sim.psrr_sweep/spec/psrr_sweep" / corner
+    return header_of(folder), (folder / "cells.spice").read_text()
+
+
+def header_of(folder):
     header = []
     for line in (folder / "run.sp").read_text().splitlines():
         if line.startswith(".include cells.spice"):
             break
         header.append(line)
-    return "\n".join(header), (folder / "cells.spice").read_text()
+    return "\n".join(header)
 
 
 def quiet_cells(cells, group):
@@ -115,6 +124,14 @@ def replaced_cell(cells, text):
     return cells
 
 
+def added(cells, cell, line):
+    """A what-if element placed inside a cell, just before its .ends."""
+    pattern = re.compile(rf"(^\.subckt {re.escape(cell)}\b.*?)(^\.ends\b)", re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not pattern.search(cells):
+        raise SystemExit(f"attribution: no subcircuit {cell} for {line}")
+    return pattern.sub(lambda match: match.group(1) + line + "\n" + match.group(2), cells, count=1)
+
+
 def small_junctions(cells, cell, pattern):
     lines = cells.splitlines()
     inside = False
@@ -133,20 +150,23 @@ def small_junctions(cells, cell, pattern):
 
 def deck(header, group, step, probes=(), channel=0.3):
     quiet = [INSTANCE_GROUPS.get(part) for part in (group or "").split("+")]
-    supply = {name: "VDDQ" if name in quiet else "VDD" for name in ("tail", "mux", "bias", "drivers", "reference")}
-    edge = f"pwl(0 {{vdd}} {STEP_AT} {{vdd}} {STEP_AT + 2e-9} {{vdd{step:+}}})" if step else "{vdd}"
+    supply = {name: "VDDQ" if name in quiet else "VDD" for name in ("tail", "mux", "bias", "drivers", "reference", "core")}
+    # The supplies ramp from zero and the deck waits START, so that the bias's wake bypass has
+    # ended and every bias line has settled before the cycle that is measured.
+    edge = (f"pwl(0 0 0.2u {{vdd}} {STEP_AT} {{vdd}} {STEP_AT + 2e-9} {{vdd{step:+}}})" if step
+            else "pwl(0 0 0.2u {vdd})")
     return f"""{header}
 .include cells.spice
 .include {ROOT}/benches/lib/interface.sp
 .global VDDQ
-Vquiet VDDQ 0 {{vdd}}
+Vquiet VDDQ 0 pwl(0 0 0.2u {{vdd}})
 Vsupply VDDS 0 {edge}
 Rsupply VDDS VDD 1
-Vdrive VDRV 0 {{vdd}}
+Vdrive VDRV 0 pwl(0 0 0.2u {{vdd}})
 Xref {supply['reference'] if 'reference' in quiet else supply['bias']} IREF bench_iref
-Vck CK_RTL 0 pwl(0 0 1u 0 1.001u {{vdd}} 9u {{vdd}} 9.001u 0)
-Vthru THRU_RTL 0 pwl(0 {{vdd}} 1u {{vdd}} 1.001u 0)
-Vwen WEN_RTL 0 pwl(0 0 1u 0 1.001u {{vdd}})
+Vck CK_RTL 0 pwl(0 0 {START + 1e-6} 0 {START + 1.001e-6} {{vdd}} {START + 9e-6} {{vdd}} {START + 9.001e-6} 0)
+Vthru THRU_RTL 0 0
+Vwen WEN_RTL 0 pwl(0 0 0.2u {{vdd}})
 Vsmon SMON_RTL 0 0
 Vsout SOUT_RTL 0 0
 Xdrive_ck CK CK_RTL {supply['drivers']} 0 sg13g2_buf_1
@@ -154,21 +174,21 @@ Xdrive_thru THRU THRU_RTL {supply['drivers']} 0 sg13g2_buf_1
 Xdrive_wen WEN WEN_RTL {supply['drivers']} 0 sg13g2_buf_1
 Xdrive_smon SMON SMON_RTL {supply['drivers']} 0 sg13g2_buf_1
 Xdrive_sout SOUT SOUT_RTL {supply['drivers']} 0 sg13g2_buf_1
-Vpower PD_N 0 {{vdd}}
+Vpower PD_N 0 pwl(0 0 0.2u {{vdd}})
 Xdrive_pd PD PD_N VDRV 0 sg13g2_inv_1
 Vchannel SOURCE 0 {channel}
 Xsource SOURCE VIN 0 bench_source
-Vacquire ACQ_S 0 pulse(0 {{vdd}} 9.1u 1n 1n 5.9u 20u)
+Vacquire ACQ_S 0 pulse(0 {{vdd}} {START + 9.1e-6} 1n 1n 5.9u 20u)
 Xadc VOUT ACQ_S VDRV 0 bench_adc
 Xmeter ATB 0 bench_meter
-Xcore VDD {supply['tail']} 0 VIN VOUT VOUT CK THRU IBT IB2 IBW IBPK WEN 0 0 PD IMON nonslew_core
+Xcore {supply['core']} {supply['tail']} 0 VIN VOUT VOUT CK THRU IBT IB2 IBW IBPK WEN 0 0 PD IMON nonslew_core
 Xbias {supply['bias']} 0 IREF PD IBT IB2 IBW IBPK nonslew_bias
 Xmux {supply['mux']} 0 VOUT IMON ATB SOUT SMON nonslew_testmux
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(xadc.sample) v(xcore.hold) {" ".join(f"v({probe})" for probe in probes)}
-tran 2n 15.2u
+tran 2n {STEP_AT + 2.2e-6} uic
 wrdata step.txt v(vout) v(xadc.sample) v(xcore.hold) {" ".join(f"v({probe})" for probe in probes)}
 .endc
 .end
@@ -208,16 +228,27 @@ def main(argv=None):
     parser.add_argument("--step", type=float, default=-0.02)
     parser.add_argument("--channel", type=float, default=0.3)
     parser.add_argument("--replace", nargs="*", default=[], help="netlists whose subcircuits replace signoff's")
+    parser.add_argument("--add", nargs="*", default=[], help="CELL:LINE elements added inside a cell")
+    parser.add_argument("--reuse", action="store_true", help="the netlist of the last psrr_sweep run")
     parser.add_argument("--name", default="", help="run folder suffix")
     parser.add_argument("--probe", nargs="*", default=[], help="nodes to print just before the step")
     parser.add_argument("--groups", nargs="*", help="only these groups")
     parser.add_argument("-j", "--jobs", type=int, default=2)
     args = parser.parse_args(argv)
 
-    header, cells = netlist(args.corner, not args.extracted)
+    header, cells = netlist(args.corner, not args.extracted, args.reuse)
     for path in args.replace:
         cells = replaced_cell(cells, Path(path).read_text())
-    groups = [] if args.extracted or args.groups == ["none"] else args.groups or list(DEVICE_GROUPS) + list(JUNCTION_GROUPS) + list(INSTANCE_GROUPS)
+    for addition in args.add:
+        cell, line = addition.split(":", 1)
+        cells = added(cells, cell, line)
+    if args.groups == ["none"]:
+        groups = []
+    elif args.extracted:
+        # flat extractions keep only the instance groups, which move whole blocks or the reference
+        groups = [group for group in args.groups or [] if group in INSTANCE_GROUPS]
+    else:
+        groups = args.groups or list(DEVICE_GROUPS) + list(JUNCTION_GROUPS) + list(INSTANCE_GROUPS)
     base = WORK / ("extracted" if args.extracted else "schematic") / (args.corner + args.name)
     jobs = [("clean", None, 0), ("full", None, args.step)] + [(group, group, args.step) for group in groups]
     with ThreadPoolExecutor(args.jobs) as pool:
