@@ -114,9 +114,16 @@ XCPN2 VCASP PEAKREF VSS VSS sg13_lv_nmos w=0.5u l=2u
 XCPN3 VCASP PEAKREF VSS VSS sg13_lv_nmos w=0.5u l=2u
 
 * PAIR WELL
-* A diode from VDD carries only the well's leakage, so PWELL sits 0.1 to 0.2 V below VDD
-* and follows it with a time constant of microseconds.
-XWELL PWELL PWELL VDD PWELL sg13_lv_pmos w=1u l=1u
+* The pair's own well is held at VDD through 2.8 MOhm and filtered to VSS by 2 pF, so a supply
+* step reaches the pair's wells, and through them the hold node, only with a time constant
+* near 6 us. Held by the diode alone, the well floated 0.1 to 0.2 V below VDD and drifted
+* through the hold phase, which put 0.3 mV of droop on VOUT at fast.
+XWELL PWELL PWELL VDD PWELL sg13_lv_pmos w=1u l=1u $ keeps the well within a threshold of VDD while XCW charges
+XWR1 VDD VSS PWELLR1 PWELL sg13_lv_pmos w=0.15u l=10u $ four in series, 0.7 MOhm each with the gate on VSS
+XWR2 PWELLR1 VSS PWELLR2 PWELL sg13_lv_pmos w=0.15u l=10u
+XWR3 PWELLR2 VSS PWELLR3 PWELL sg13_lv_pmos w=0.15u l=10u
+XWR4 PWELLR3 VSS PWELL PWELL sg13_lv_pmos w=0.15u l=10u
+XCW PWELL VSS cap_cmim w=36.5u l=36.5u $ 2 pF, drawn over the pair and tail rows
 
 * COMPENSATION
 * Cc of 1.5 pF against the 250 nA tail keeps the crossover near 380 kHz and lowers kT/Cc noise.

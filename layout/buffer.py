@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kit  # noqa: E402
-from rows import Block, Row  # noqa: E402
+from rows import Block, Row, strip_x  # noqa: E402
 
 # DEVICES
 # name: (pcell, total width, length, fingers), sizes in um
@@ -19,6 +19,7 @@ UNITS = {
     "buf_monitor": ("pmos", 0.5, 0.5, 1),
     "buf_cascode_diode": ("pmos", 0.3, 10, 1),
     "buf_well": ("pmos", 1, 1, 1),
+    "buf_well_chain": ("pmos", 0.6, 10, 4),
     "buf_wta_five": ("pmos", 5, 2, 5),
     "buf_wta_four": ("pmos", 4, 2, 4),
     "buf_sense": ("pmos", 0.8, 1, 1),
@@ -37,6 +38,7 @@ UNITS = {
 PASSIVES = {
     "buf_cc": ("cmim", {"w": "31.6u", "l": "31.6u"}),
     "buf_kc": ("cmim", {"w": "12u", "l": "12u"}),
+    "buf_cw": ("cmim", {"w": "36.5u", "l": "36.5u"}),
     "buf_rz": ("rppd", {"w": "0.5u", "l": "60u", "b": "0"}),
 }
 
@@ -68,7 +70,7 @@ def draw(labels=True):
     # The row starts at 14.88 to keep the pair under the tail row's risers.
     # The dummies have every terminal on PWELL, so LVS drops them.
     pair = Row(block, pair_y, 4, strips=["TAIL", "STAGE1", "MIRROR", "MONITOR IMON VDD"],
-               gates=["INP", "FB", "OUT"], rail=("ntap1", "PWELL"), x=14.88)
+               gates=["INP", "FB", "OUT VSS"], rail=("ntap1", "PWELL"), x=14.88)
     pair.device("buf_well", ["VDD", "PWELL"], tie=[1])
     pair.device("buf_pair", ["PWELL", "PWELL"], tie=[0])
     for side in "ABBAABBAAB":
@@ -78,6 +80,17 @@ def draw(labels=True):
             pair.device("buf_pair", ["TAIL", "MIRROR"], "FB")
     pair.device("buf_pair", ["PWELL", "PWELL"], tie=[0])
     pair.device("buf_monitor", ["MONITOR", "IMON"], "OUT")
+
+    # WELL CHAIN
+    # The four series devices from VDD to PWELL are the fingers of one device, whose inner strips stay
+    # unwired. Its VDD strip has a riser of its own, because the VDD track of this row ends at XWELL.
+    # The chain runs on under Cc, where only its Metal1 and the VSS gate track lie below the OUT plate.
+    pair.x = max(pair.x, 49.0)
+    chain_x = pair.x
+    pair.device("buf_well_chain", [None, None, None, None, "PWELL"], "VSS")
+    for index in (1, 2, 3):
+        inner = chain_x + strip_x(10, index, 0.15)
+        block.rect(kit.METAL1, inner - 0.15, pair_y - 0.3, inner + 0.15, pair_y + 0.3)   # Metal1 area (M1.d)
     pair.close()
 
     # MIRROR LOAD AND SECOND STAGE
@@ -209,6 +222,22 @@ def draw(labels=True):
     block.via(104.5, limiter.rail_y, 1, 5)
     block.rect(kit.METAL5, 104.2, limiter.rail_y - 0.3, 104.8, kc_y)
 
+    # PAIR WELL CAPACITOR
+    # XCW lies over the pair and tail rows, clear of Cc. Its VSS bottom plate takes the chain's gate
+    # track and lands on the second stage's tap strip, and its PWELL top plate leaves through a
+    # TopMetal1 strap to a Metal5 island on the pair's tap strip. Under the plate only tracks and
+    # risers of the amplifier lie, which gain a few fF to VSS.
+    cw_x, cw_y = 15.4, cc_y + 31.6 - 36.5
+    block.place("buf_cw", cw_x, cw_y)
+    gate_vss = pair.tracks["gate", "VSS"]
+    block.via(50.5, gate_vss, 2, 5)
+    block.track("VSS", 50.5, gate_vss)
+    block.via(39.0, second.rail_y, 1, 5)
+    block.rect(kit.METAL5, 53.6, pair.rail_y - 0.7, 55.4, pair.rail_y + 0.7)
+    block.via(54.5, pair.rail_y, 1, 5)
+    block.rect(kit.TOPVIA1, 54.29, pair.rail_y - 0.21, 54.71, pair.rail_y + 0.21)
+    block.rect(kit.TOPMETAL1, cw_x + 35.5, pair.rail_y - 0.82, 55.2, pair.rail_y + 0.82)
+
     # RISERS TO THE EDGES
     # The supply tap strips reach into the left margin, where the supply risers land on them.
     bottom = 0.19
@@ -237,6 +266,10 @@ def draw(labels=True):
     block.riser("OUT", 47.0, [pair.gate("OUT"), second.strip("OUT")])
     block.riser("OUT", 97.3, [second.strip("OUT"), pullup.strip("OUT")])
     block.riser("VDD", 29.5, [pullup.rail(), bias.rail()])
+    chain_vdd = chain_x + strip_x(10, 0, 0.15)
+    land = pair.tracks["strip", "TAIL"]
+    block.wire(kit.METAL1, [(chain_vdd, pair_y), (chain_vdd, land)], 0.16)
+    block.riser("VDD", chain_vdd, [pullup.rail(), (land, 1)])
 
     # WTA RISERS
     block.riser("SENSEINP", 8.8, [sense.strip("SENSEINP"), comparator.strip("SENSEINP")])
