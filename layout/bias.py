@@ -18,7 +18,9 @@ UNITS = {
 }
 FILTER_CAP = (52, 20)
 WAKE_CAP = (12, 12)
+REFERENCE_CAP = (75.5, 17.5)
 PASSIVES = {
+    "bias_reference_cap": ("cmim", {"w": f"{REFERENCE_CAP[0]}u", "l": f"{REFERENCE_CAP[1]}u"}),
     "bias_filter_cap": ("cmim", {"w": f"{FILTER_CAP[0]}u", "l": f"{FILTER_CAP[1]}u"}),
     "bias_wake_cap": ("cmim", {"w": f"{WAKE_CAP[0]}u", "l": f"{WAKE_CAP[1]}u"}),
 }
@@ -187,6 +189,17 @@ def draw(labels=True):
     block.via(vss_stack_x, vss_y, 2, 5)
     block.track("VSS", vss_stack_x, vss_y)
 
+    # The reference capacitor lies below the block, with IREF on its bottom plate, which meets the IREF
+    # riser on a Metal5 tongue above the plate, clear of the filter capacitor's plate. Its VSS top plate
+    # leaves on the left to the VSS riser.
+    reference_origin = (3.2, filter_origin[1] - 0.6 - 0.7 - 0.6 - REFERENCE_CAP[1])
+    block.place("bias_reference_cap", *reference_origin)
+    reference_top = reference_origin[1] + REFERENCE_CAP[1] + 0.6
+    reference_strap_y = reference_origin[1] + REFERENCE_CAP[1] / 2
+    strap(block, reference_origin[0], reference_strap_y, 0.6, -1)
+    block.via(0.6, reference_strap_y, 3, 5)
+    iref_tongue_y = reference_top + 0.3
+
     wake_origin = (well[0] + 2.3, 2.0)
     block.place("bias_wake_cap", *wake_origin)
     wake_riser_x = wake_origin[0] - 0.6 - ISLAND_GAP - ISLAND + STACK
@@ -201,7 +214,7 @@ def draw(labels=True):
     middle = left + len(ORDER) / 2 * pitch
     ports = {"VSS": 0.6, "IREF": vss_x - 0.7, "PD": right + 0.7, "VDD": right + 1.4}
     ports.update((net, middle + 0.7 * (index - 1.5)) for index, net in enumerate(outputs))
-    block.riser("VSS", ports["VSS"], [row.rail(), row.strip("VSS"), (top, 2)])
+    block.riser("VSS", ports["VSS"], [(reference_strap_y, 3), row.rail(), row.strip("VSS"), (top, 2)])
     block.riser("VSS", vss_x, [row.rail(), nswitch.rail(), row.gate("VSS")])
     block.riser("DIODE", place_x[places + 2], [row.strip("DIODE"), nswitch.strip("DIODE")])
     block.riser("GATE", filter_x[2] + pitch / 2, [row.strip("GATE"), row.gate("GATE")])
@@ -212,8 +225,10 @@ def draw(labels=True):
     block.track("CASCODE", left, row.strip("CASCODE")[0])         # the whole length of the middle tracks
     block.riser("CASCODE", vss_x - 1.4, [cascode.gate("CASCODE"), row.strip("CASCODE"), pswitch.strip("CASCODE"),
                                          nswitch.strip("CASCODE")])
-    block.riser("IREF", ports["IREF"], [cascode.strip("IREF"), pswitch.strip("IREF"), nswitch.strip("IREF"),
-                                        (top, 2)])
+    block.riser("IREF", ports["IREF"], [(iref_tongue_y, 3), cascode.strip("IREF"), pswitch.strip("IREF"),
+                                        nswitch.strip("IREF"), (top, 2)])
+    block.rect(kit.METAL5, ports["IREF"] - 0.4, reference_top - 0.1, ports["IREF"] + 0.4, iref_tongue_y + 0.4)
+    block.via(ports["IREF"], iref_tongue_y, 3, 5)
     for net in outputs:
         block.riser(net, ports[net], [cascode.strip(net), (top, 2)])
     block.riser("RUN", right, [nswitch.gate("RUN"), nswitch.strip("RUN"), (wake_strap_y, 3), pswitch.strip("RUN")])

@@ -123,6 +123,10 @@ def draw(labels=True):
     pullup.device("buf_cascode_diode", ["VDD", None], "VCASP", tie=[1])
     pullup.device("buf_cascode_cap", ["VDD", "VDD"], "VCASP")
     pullup.close(begin=4.4)
+    # The row's VDD well reaches under its gate track, so that the wiring of IB2 couples to VDD and not to
+    # the substrate. A lag of IB2 behind a supply step moves the pull-up's current.
+    gate_track = pullup.tracks["gate", "IB2"]
+    block.rect(kit.NWELL, 4.16, gate_track - 0.6, pullup.x - pullup.gap + 0.54, pullup.at(2.31))
 
     # WTA SENSE PAIR AND BIAS MIRRORS
     # Two wells share the baseline and the tracks. The nBuLay of their tap strips must stay 3.2 um apart (NBL.c).
@@ -138,6 +142,7 @@ def draw(labels=True):
     sense.device("buf_sense", ["WTAIL", "SENSEFB"], "FB")
     sense.close()
     bias = Row(block, sense_y, 2, strips=sense_strips, gates=sense_gates, rail=("ntap1", "VDD"), x=29.0)
+    bias.device("buf_boost", ["IB2", "LIMPULL"], "WINUPB")
     bias.device("buf_wta_five", ["VDD", "WTAIL"] * 3, "IBW")
     bias.device("buf_wta_five", ["VDD", None] * 3, "IBW", tie=[1, 3, 5])
     bias.device("buf_wta_four", ["VDD", "WINUPB", "VDD", "WINUPB", "VDD"], "IBW")
@@ -146,7 +151,6 @@ def draw(labels=True):
     bias.device("buf_wta_four", ["VDD", "PEAKREF", "VDD", "PEAKREF", "VDD"], "IBPK")
     bias.device("buf_boost", ["IBT", "LIMTAIL"], "WINUPB")
     bias.device("buf_boost", ["IBT", "LIMTAIL"], "WINDOWNB")
-    bias.device("buf_boost", ["IB2", "LIMPULL"], "WINUPB")
     bias.close()
 
     # WTA COMPARATORS
@@ -240,13 +244,16 @@ def draw(labels=True):
 
     # RISERS TO THE EDGES
     # The supply tap strips reach into the left margin, where the supply risers land on them.
+    # A VDD well joins the control row's well to the pull-up's under the IBT and IB2 risers, for the
+    # same reason as under the pull-up's gate track. It keeps 1.86 um from the WTA sense well (NW.b).
     bottom = 0.19
-    block.riser("INP", 0.6, [pair.gate("INP"), sense.gate("INP")])
-    block.riser("FB", 1.3, [pair.gate("FB"), sense.gate("FB")])
-    block.riser("IBT", 2.0, [tail.gate("IBT"), pullup.strip("IBT"), sense.strip("IBT"), control.strip("IBT"),
+    block.rect(kit.NWELL, 2.3, control.at(-5.0), 4.2, pullup.at(2.31))
+    block.riser("PD", 0.6, [second.gate("PD"), limiter.gate("PD"), control.gate("PD"), (bottom, 2)])
+    block.riser("INP", 1.3, [pair.gate("INP"), sense.gate("INP")])
+    block.riser("FB", 2.0, [pair.gate("FB"), sense.gate("FB")])
+    block.riser("IBT", 2.7, [tail.gate("IBT"), pullup.strip("IBT"), sense.strip("IBT"), control.strip("IBT"),
                              (bottom, 2)])
-    block.riser("IB2", 2.7, [pullup.gate("IB2"), sense.strip("IB2"), control.strip("IB2"), (bottom, 2)])
-    block.riser("PD", 3.4, [second.gate("PD"), limiter.gate("PD"), control.gate("PD"), (bottom, 2)])
+    block.riser("IB2", 3.4, [pullup.gate("IB2"), control.strip("IB2"), (bottom, 2)])
     block.riser("VDDT", 4.1, [tail.rail(), (bottom, 2)])
     block.riser("VDD", 4.8, [pair.strip("VDD"), pullup.rail(), limiter.strip("VDD"), control.rail(), (bottom, 2)])
     block.riser("VSS", 5.5, [second.rail(), comparator.rail(), limiter.rail(), (bottom, 2)])
@@ -265,7 +272,10 @@ def draw(labels=True):
     block.riser("MIRROR", 31.0, [pair.strip("MIRROR"), second.gate("MIRROR")])
     block.riser("OUT", 47.0, [pair.gate("OUT"), second.strip("OUT")])
     block.riser("OUT", 97.3, [second.strip("OUT"), pullup.strip("OUT")])
-    block.riser("VDD", 29.5, [pullup.rail(), bias.rail()])
+    block.riser("VDD", 40.0, [pullup.rail(), bias.rail()])
+    # The pull-up's boost switch leads the bias row and rises straight to the gate track, so IB2 has no
+    # track along the WTA rows.
+    block.riser("IB2", 29.0 + strip_x(0.5, 0), [bias.strip("IB2"), pullup.gate("IB2")])
     chain_vdd = chain_x + strip_x(10, 0, 0.15)
     land = pair.tracks["strip", "TAIL"]
     block.wire(kit.METAL1, [(chain_vdd, pair_y), (chain_vdd, land)], 0.16)
@@ -300,7 +310,7 @@ def draw(labels=True):
         block.port(net, 0.19, pair.tracks["gate", net], kit.METAL2, labels)
     block.track("OUT", 0.19, out_y)
     block.port("OUT", 0.19, out_y, kit.METAL2, labels)
-    for net, x in (("IBT", 2.0), ("IB2", 2.7), ("PD", 3.4), ("VDDT", 4.1), ("VDD", 4.8), ("VSS", 5.5),
+    for net, x in (("PD", 0.6), ("IBT", 2.7), ("IB2", 3.4), ("VDDT", 4.1), ("VDD", 4.8), ("VSS", 5.5),
                    ("WFORCE", 7.44), ("WFORCEFB", 9.72), ("WEN", 14.0), ("IBPK", 25.3), ("IBW", 26.0),
                    ("IMON", 47.7)):
         block.port(net, x, bottom, kit.METAL3, labels)
