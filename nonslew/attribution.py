@@ -88,6 +88,8 @@ def quiet_cells(cells, group):
         for part in group.split("+"):
             cells = quiet_cells(cells, part)
         return cells
+    if group and group.startswith(("cap:", "mos:")):
+        return quiet_parasitics(cells, group)
     if group in JUNCTION_GROUPS:
         return small_junctions(cells, *JUNCTION_GROUPS[group])
     if group not in DEVICE_GROUPS:
@@ -106,6 +108,43 @@ def quiet_cells(cells, group):
             for terminal in terminals:
                 if words[1 + terminal].upper() in ("VDD", "VDDT"):
                     words[1 + terminal] = "VDDQ"
+                    moved += 1
+            lines[index] = " ".join(words)
+    if not moved:
+        raise SystemExit(f"attribution: group {group} moved no terminal")
+    return "\n".join(lines) + "\n"
+
+
+def quiet_parasitics(cells, group):
+    """cap:CELL:END:NETS moves the END side of each capacitor in CELL between END and NETS onto VDDQ.
+    mos:CELL:SUPPLY:GATES[:TERMINALS] moves the SUPPLY terminals (of d, g, s, b) of each transistor
+    whose gate matches GATES. Every field after CELL is a regular expression matched whole without case.
+    With END on a signal net (IB2) the group takes those capacitors off that net instead."""
+    kind, cell, supply, pattern, *rest = group.split(":")
+    letters = rest[0] if rest else "dgsb"
+    lines = cells.splitlines()
+    inside = False
+    moved = 0
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and kind == "cap" and words and words[0].upper().startswith("C"):
+            for end, other in ((1, 2), (2, 1)):
+                if (re.fullmatch(supply, words[end], re.IGNORECASE)
+                        and re.fullmatch(pattern, words[other], re.IGNORECASE)):
+                    words[end] = "VDDQ"
+                    moved += 1
+                    break
+            lines[index] = " ".join(words)
+        elif (inside and kind == "mos" and len(words) > 5 and "mos" in words[5]
+              and re.fullmatch(pattern, words[2], re.IGNORECASE)):
+            for letter in letters:
+                position = 1 + "dgsb".index(letter)
+                if re.fullmatch(supply, words[position], re.IGNORECASE):
+                    words[position] = "VDDQ"
                     moved += 1
             lines[index] = " ".join(words)
     if not moved:
@@ -195,10 +234,15 @@ wrdata step.txt v(vout) v(xadc.sample) v(xcore.hold) {" ".join(f"v({probe})" for
 """
 
 
-def run(folder, header, cells, group, step, probes=(), channel=0.3):
+def run(folder, header, cells, group, step, probes=(), channel=0.3, cached=False):
     folder.mkdir(parents=True, exist_ok=True)
+    text = deck(header, group, step, probes, channel)
+    if (cached and (folder / "step.txt").exists() and (folder / "cells.spice").read_text() == cells
+            and (folder / "run.sp").read_text() == text):
+        return measure.read_table(folder / "step.txt")
+    (folder / "step.txt").unlink(missing_ok=True)
     (folder / "cells.spice").write_text(cells)
-    (folder / "run.sp").write_text(deck(header, group, step, probes, channel))
+    (folder / "run.sp").write_text(text)
     (folder / ".spiceinit").write_text(
         (Path(subprocess.run(["sh", "-c", "echo $PDK_ROOT"], capture_output=True, text=True).stdout.strip())
          / "ihp-sg13g2/libs.tech/ngspice/.spiceinit").read_text())
@@ -232,7 +276,11 @@ def main(argv=None):
     parser.add_argument("--reuse", action="store_true", help="the netlist of the last psrr_sweep run")
     parser.add_argument("--name", default="", help="run folder suffix")
     parser.add_argument("--probe", nargs="*", default=[], help="nodes to print just before the step")
-    parser.add_argument("--groups", nargs="*", help="only these groups")
+    parser.add_argument("--groups", nargs="*",
+                        help="only these groups, each NAME or LABEL=NAME, with cap: and mos: groups "
+                             "for extracted elements (see quiet_parasitics)")
+    parser.add_argument("--cached", action="store_true",
+                        help="keep a run whose deck and netlist are unchanged")
     parser.add_argument("-j", "--jobs", type=int, default=2)
     args = parser.parse_args(argv)
 
@@ -245,15 +293,19 @@ def main(argv=None):
     if args.groups == ["none"]:
         groups = []
     elif args.extracted:
-        # flat extractions keep only the instance groups, which move whole blocks or the reference
-        groups = [group for group in args.groups or [] if group in INSTANCE_GROUPS]
+        # flat extractions keep only the instance groups and the groups of extracted elements
+        groups = [group for group in args.groups or []
+                  if group.split("=")[-1] in INSTANCE_GROUPS or group.split("=")[-1].startswith(("cap:", "mos:"))]
     else:
         groups = args.groups or list(DEVICE_GROUPS) + list(JUNCTION_GROUPS) + list(INSTANCE_GROUPS)
     base = WORK / ("extracted" if args.extracted else "schematic") / (args.corner + args.name)
-    jobs = [("clean", None, 0), ("full", None, args.step)] + [(group, group, args.step) for group in groups]
+    specs = dict(group.split("=", 1) if "=" in group else (group, group) for group in groups)
+    groups = list(specs)
+    jobs = [("clean", None, 0), ("full", None, args.step)] + [(group, specs[group], args.step) for group in groups]
     with ThreadPoolExecutor(args.jobs) as pool:
         waves = dict(zip([name for name, _, _ in jobs], pool.map(
-            lambda job: run(base / job[0], header, quiet_cells(cells, job[1]), job[1], job[2], args.probe, args.channel), jobs)))
+            lambda job: run(base / job[0], header, quiet_cells(cells, job[1]), job[1], job[2], args.probe,
+                            args.channel, args.cached), jobs)))
 
     for probe in args.probe:
         time = measure.column(waves["clean"], "time")
