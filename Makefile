@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= typical
 SIM := build/signoff/nonslew.sim
 
-.PHONY: all rtl logic flow gds plots pytest signoff test sim crossings clean
+.PHONY: all rtl logic flow gds plots pytest signoff test sim crossings attribution clean
 
 # MAIN JOB
 all: build/plots/function_$(CORNER).png
@@ -100,6 +100,11 @@ flow:
 # outside CI; rewrites doc/crossings.md
 crossings: rtl gds
 	$(PYTHON) -m nonslew.crossings
+
+# SUPPLY-STEP ATTRIBUTION
+# outside CI; prints the schematic's table of doc/failures.md at typical, 0.5 V in
+attribution: rtl gds
+	$(PYTHON) -m nonslew.attribution --channel 0.5 -j 2
 
 # ONE BENCH WHILE DESIGNING
 # make sim BENCH=settle CORNER=slow

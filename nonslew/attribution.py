@@ -152,6 +152,15 @@ def quiet_parasitics(cells, group):
     return "\n".join(lines) + "\n"
 
 
+def applies(cells, group):
+    try:
+        quiet_cells(cells, group)
+    except SystemExit:
+        print(f"attribution: group {group} finds no device with a supply terminal here, left out")
+        return False
+    return True
+
+
 def replaced_cell(cells, text):
     """Swap each subcircuit defined in text for signoff's copy of the same name."""
     for match in re.finditer(r"^\.subckt (\S+).*?^\.ends\b.*?$", text, re.MULTILINE | re.DOTALL | re.IGNORECASE):
@@ -296,8 +305,12 @@ def main(argv=None):
         # flat extractions keep only the instance groups and the groups of extracted elements
         groups = [group for group in args.groups or []
                   if group.split("=")[-1] in INSTANCE_GROUPS or group.split("=")[-1].startswith(("cap:", "mos:"))]
+    elif args.groups:
+        groups = args.groups
     else:
-        groups = args.groups or list(DEVICE_GROUPS) + list(JUNCTION_GROUPS) + list(INSTANCE_GROUPS)
+        # every group that finds its devices in this netlist
+        groups = [group for group in list(DEVICE_GROUPS) + list(JUNCTION_GROUPS) + list(INSTANCE_GROUPS)
+                  if applies(cells, group)]
     base = WORK / ("extracted" if args.extracted else "schematic") / (args.corner + args.name)
     specs = dict(group.split("=", 1) if "=" in group else (group, group) for group in groups)
     groups = list(specs)
