@@ -1,11 +1,11 @@
-.subckt nonslew_buffer VDD VDDT VSS INP FB OUT IMON IBT IB2 IBW IBPK WEN WFORCE WFORCEFB PD
+.subckt nonslew_buffer VDD VDDT VSS INP FB OUT IMON IBT IB2 IBW IBPK WEN WFORCE WFORCEFB PD CK
 
 * INPUT PAIR
 * 5 x 4 um per side at L 1 um runs 125 nA per side at 6 nA/um, deep in weak inversion.
 * The wells sit near VDD, so body effect lifts the tail most at 0.1 V in (the drains keep about
 * 0.3 V at ff 70 C) and least at 0.5 V in, where the tail still keeps 0.21 V at ss 1.08 V 0 C.
-* Their own well PWELL is not VDD itself, because the pair's gate-to-well capacitance put
-* about 1% of every supply step on the hold node.
+* Their own well PWELL is not VDD itself through the hold, because the pair's gate-to-well
+* capacitance put about 1% of every supply step on the hold node.
 XM1A STAGE1 INP TAIL PWELL sg13_lv_pmos w=4u l=1u
 XM1B STAGE1 INP TAIL PWELL sg13_lv_pmos w=4u l=1u
 XM1C STAGE1 INP TAIL PWELL sg13_lv_pmos w=4u l=1u
@@ -114,16 +114,17 @@ XCPN2 VCASP PEAKREF VSS VSS sg13_lv_nmos w=0.5u l=2u
 XCPN3 VCASP PEAKREF VSS VSS sg13_lv_nmos w=0.5u l=2u
 
 * PAIR WELL
-* The pair's own well is held at VDD through 2.8 MOhm and filtered to VSS by 2 pF, so a supply
-* step reaches the pair's wells, and through them the hold node, only with a time constant
-* near 6 us. Held by the diode alone, the well floated 0.1 to 0.2 V below VDD and drifted
-* through the hold phase, which put 0.3 mV of droop on VOUT at fast.
-XWELL PWELL PWELL VDD PWELL sg13_lv_pmos w=1u l=1u $ keeps the well within a threshold of VDD while XCW charges
-XWR1 VDD VSS PWELLR1 PWELL sg13_lv_pmos w=0.15u l=10u $ four in series, 0.7 MOhm each with the gate on VSS
-XWR2 PWELLR1 VSS PWELLR2 PWELL sg13_lv_pmos w=0.15u l=10u
-XWR3 PWELLR2 VSS PWELLR3 PWELL sg13_lv_pmos w=0.15u l=10u
-XWR4 PWELLR3 VSS PWELL PWELL sg13_lv_pmos w=0.15u l=10u
-XCW PWELL VSS cap_cmim w=36.5u l=36.5u $ 2 pF, drawn over the pair and tail rows
+* The pair's own well is tied to VDD while the switch tracks and floats on XCW through the
+* hold, so a supply step in the hold reaches neither the wells nor, through them, the hold
+* node, and the WTA's kicks into the well come back out once the output has settled. Through
+* a resistor instead, the well followed VDD within its time constant or relaxed from each
+* kick into the exthold bench's window (0.7 and 2.8 MOhm were tried). Floating, it drifts
+* with its own leakage, so nothing else may leak into it, and a hold far longer than the
+* extended hold lets it sink.
+XWS PWELL CKB VDD VDD sg13_lv_pmos w=0.3u l=5u $ long and narrow against its leakage, since a 0.5 um switch and a diode from VDD failed the exthold bench at fast
+XCKP CKB CK VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+XCKN CKB CK VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+XCW PWELL VSS cap_cmim w=63.5u l=10.5u $ 1 pF over the second-stage row, which sets how far a kick or the leakage moves the well
 
 * COMPENSATION
 * Cc of 1.5 pF against the 250 nA tail keeps the crossover near 380 kHz and lowers kT/Cc noise.

@@ -19,7 +19,7 @@ UNITS = {
     "buf_monitor": ("pmos", 0.5, 0.5, 1),
     "buf_cascode_diode": ("pmos", 0.3, 10, 1),
     "buf_well": ("pmos", 1, 1, 1),
-    "buf_well_chain": ("pmos", 0.6, 10, 4),
+    "buf_well_switch": ("pmos", 0.3, 5, 1),
     "buf_wta_five": ("pmos", 5, 2, 5),
     "buf_wta_four": ("pmos", 4, 2, 4),
     "buf_sense": ("pmos", 0.8, 1, 1),
@@ -38,7 +38,7 @@ UNITS = {
 PASSIVES = {
     "buf_cc": ("cmim", {"w": "31.6u", "l": "31.6u"}),
     "buf_kc": ("cmim", {"w": "12u", "l": "12u"}),
-    "buf_cw": ("cmim", {"w": "36.5u", "l": "36.5u"}),
+    "buf_cw": ("cmim", {"w": "63.5u", "l": "10.5u"}),
     "buf_rz": ("rppd", {"w": "0.5u", "l": "60u", "b": "0"}),
 }
 
@@ -65,13 +65,13 @@ def draw(labels=True):
 
     # INPUT PAIR
     # ABBAABBAAB leaves the two centroids 0.2 units apart, the closest that five and five allow in one row.
-    # The row's well is PWELL, a net that never leaves its tap strip, and XWELL holds it from VDD. The tail
+    # The row's well is PWELL, which XWS in the control row ties to VDD while the switch tracks. The tail
     # row's tap strip must keep its nBuLay 2.2 um from this well (NBL.d), and keeps 2.5 um.
     # The row starts at 14.88 to keep the pair under the tail row's risers.
     # The dummies have every terminal on PWELL, so LVS drops them.
-    pair = Row(block, pair_y, 4, strips=["TAIL", "STAGE1", "MIRROR", "MONITOR IMON VDD"],
-               gates=["INP", "FB", "OUT VSS"], rail=("ntap1", "PWELL"), x=14.88)
-    pair.device("buf_well", ["VDD", "PWELL"], tie=[1])
+    pair = Row(block, pair_y, 4, strips=["TAIL", "STAGE1", "MIRROR", "MONITOR IMON"],
+               gates=["INP", "FB", "OUT"], rail=("ntap1", "PWELL"), x=14.88)
+    pair.device("buf_well", ["PWELL", "PWELL"], tie=[1])
     pair.device("buf_pair", ["PWELL", "PWELL"], tie=[0])
     for side in "ABBAABBAAB":
         if side == "A":
@@ -80,18 +80,7 @@ def draw(labels=True):
             pair.device("buf_pair", ["TAIL", "MIRROR"], "FB")
     pair.device("buf_pair", ["PWELL", "PWELL"], tie=[0])
     pair.device("buf_monitor", ["MONITOR", "IMON"], "OUT")
-
-    # WELL CHAIN
-    # The four series devices from VDD to PWELL are the fingers of one device, whose inner strips stay
-    # unwired. Its VDD strip has a riser of its own, because the VDD track of this row ends at XWELL.
-    # The chain runs on under Cc, where only its Metal1 and the VSS gate track lie below the OUT plate.
-    pair.x = max(pair.x, 49.0)
-    chain_x = pair.x
-    pair.device("buf_well_chain", [None, None, None, None, "PWELL"], "VSS")
-    for index in (1, 2, 3):
-        inner = chain_x + strip_x(10, index, 0.15)
-        block.rect(kit.METAL1, inner - 0.15, pair_y - 0.3, inner + 0.15, pair_y + 0.3)   # Metal1 area (M1.d)
-    pair.close()
+    pair.close(end=56.0)
 
     # MIRROR LOAD AND SECOND STAGE
     # The PD devices sit at the left end, so that PD runs nowhere near the STAGE1 gate track.
@@ -169,8 +158,8 @@ def draw(labels=True):
     comparator.close(begin=5.1)
 
     # LIMITER AND NMOS CONTROL
-    limiter = Row(block, limiter_y, 0.5, strips=["VDD LIMTAIL", "WINUP VCASP", "WINDOWN", "WENB PDB", "PEAKREF"],
-                  gates=["PEAKREF WFORCE", "WFORCEFB WEN", "WENB", "PD"], rail=("ptap1", "VSS"), x=left)
+    limiter = Row(block, limiter_y, 0.5, strips=["VDD LIMTAIL", "WINUP VCASP", "WINDOWN", "WENB PDB CKB", "PEAKREF"],
+                  gates=["PEAKREF WFORCE", "WFORCEFB WEN", "WENB CK", "PD"], rail=("ptap1", "VSS"), x=left)
     limiter.device("buf_force", ["VDD", "WINUP"], "WFORCE")
     limiter.device("buf_force", ["VDD", "WINDOWN"], "WFORCEFB")
     limiter.device("buf_nlogic", ["VSS", "WINUP"], "WENB")
@@ -180,19 +169,24 @@ def draw(labels=True):
     limiter.device("buf_nlogic", ["VSS", "PEAKREF"], "PD")
     limiter.device("buf_nlogic", ["VSS", "WINUP"], "PD")
     limiter.device("buf_nlogic", ["VSS", "WINDOWN"], "PD")
+    limiter.device("buf_nlogic", ["VSS", "CKB"], "CK")
     limiter.device("buf_limit_tail", ["VSS", "LIMTAIL"] * 15 + ["VSS"], "PEAKREF")
     # cascode bias sink, four peak-reference units
     limiter.device("buf_peak_four", ["VSS", "VCASP", "VSS", "VCASP", "VSS"], "PEAKREF")
     limiter.close(begin=5.1)
 
     # PMOS CONTROL
-    control = Row(block, control_y, 0.5, strips=["IBW", "WINUPB", "WINDOWNB", "IBT IBPK", "IB2", "WENB", "PDB"],
-                  gates=["WEN PDB", "PD"], flip=True, rail=("ntap1", "VDD"), x=left)
+    control = Row(block, control_y, 0.5,
+                  strips=["IBW", "WINUPB", "WINDOWNB", "IBT IBPK CKB", "IB2", "WENB PWELL", "PDB"],
+                  gates=["WEN PDB CKB", "PD CK"], flip=True, rail=("ntap1", "VDD"), x=left)
     for drain in ("IBW", "WINUPB", "WINDOWNB", "WENB"):
         control.device("buf_plogic", ["VDD", drain], "WEN")
     control.device("buf_plogic", ["VDD", "PDB"], "PD")
     for drain in ("IBT", "IB2", "IBW", "IBPK", "WINUPB", "WINDOWNB"):
         control.device("buf_plogic", ["VDD", drain], "PDB")
+    # the pair well's clock inverter and switch, far from IB2 and the pair
+    control.device("buf_plogic", ["VDD", "CKB"], "CK")
+    control.device("buf_well_switch", ["VDD", "PWELL"], "CKB")
     control.close(begin=4.4)
 
     # COMPENSATION
@@ -227,20 +221,17 @@ def draw(labels=True):
     block.rect(kit.METAL5, 104.2, limiter.rail_y - 0.3, 104.8, kc_y)
 
     # PAIR WELL CAPACITOR
-    # XCW lies over the pair and tail rows, clear of Cc. Its VSS bottom plate takes the chain's gate
-    # track and lands on the second stage's tap strip, and its PWELL top plate leaves through a
-    # TopMetal1 strap to a Metal5 island on the pair's tap strip. Under the plate only tracks and
-    # risers of the amplifier lie, which gain a few fF to VSS.
+    # XCW lies over the second-stage row, clear of Cc and of Rz's island, and above IB2's gate track.
+    # Its VSS bottom plate lands on the second stage's tap strip, and its PWELL top plate leaves
+    # downwards through a TopMetal1 strap to a Metal5 island on the PWELL riser. Under the plate only
+    # tracks and risers of the amplifier lie, which gain a few fF to VSS.
     cw_x, cw_y = 15.4, cc_y + 31.6 - 36.5
     block.place("buf_cw", cw_x, cw_y)
-    gate_vss = pair.tracks["gate", "VSS"]
-    block.via(50.5, gate_vss, 2, 5)
-    block.track("VSS", 50.5, gate_vss)
     block.via(39.0, second.rail_y, 1, 5)
-    block.rect(kit.METAL5, 53.6, pair.rail_y - 0.7, 55.4, pair.rail_y + 0.7)
-    block.via(54.5, pair.rail_y, 1, 5)
-    block.rect(kit.TOPVIA1, 54.29, pair.rail_y - 0.21, 54.71, pair.rail_y + 0.21)
-    block.rect(kit.TOPMETAL1, cw_x + 35.5, pair.rail_y - 0.82, 55.2, pair.rail_y + 0.82)
+    island_y = cw_y - 0.6 - 0.7 - 0.7
+    block.rect(kit.METAL5, 53.6, island_y - 0.7, 55.4, island_y + 0.7)
+    block.rect(kit.TOPVIA1, 54.29, island_y - 0.21, 54.71, island_y + 0.21)
+    block.rect(kit.TOPMETAL1, 53.68, island_y - 0.63, 55.32, cw_y + 1.0)
 
     # RISERS TO THE EDGES
     # The supply tap strips reach into the left margin, where the supply risers land on them.
@@ -255,7 +246,7 @@ def draw(labels=True):
                              (bottom, 2)])
     block.riser("IB2", 3.4, [pullup.gate("IB2"), control.strip("IB2"), (bottom, 2)])
     block.riser("VDDT", 4.1, [tail.rail(), (bottom, 2)])
-    block.riser("VDD", 4.8, [pair.strip("VDD"), pullup.rail(), limiter.strip("VDD"), control.rail(), (bottom, 2)])
+    block.riser("VDD", 4.8, [pullup.rail(), limiter.strip("VDD"), control.rail(), (bottom, 2)])
     block.riser("VSS", 5.5, [second.rail(), comparator.rail(), limiter.rail(), (bottom, 2)])
     block.riser("WFORCE", 7.44, [limiter.gate("WFORCE"), (bottom, 2)])
     block.riser("WFORCEFB", 9.72, [limiter.gate("WFORCEFB"), (bottom, 2)])
@@ -276,10 +267,14 @@ def draw(labels=True):
     # The pull-up's boost switch leads the bias row and rises straight to the gate track, so IB2 has no
     # track along the WTA rows.
     block.riser("IB2", 29.0 + strip_x(0.5, 0), [bias.strip("IB2"), pullup.gate("IB2")])
-    chain_vdd = chain_x + strip_x(10, 0, 0.15)
-    land = pair.tracks["strip", "TAIL"]
-    block.wire(kit.METAL1, [(chain_vdd, pair_y), (chain_vdd, land)], 0.16)
-    block.riser("VDD", chain_vdd, [pullup.rail(), (land, 1)])
+
+    # PAIR WELL SWITCH
+    # CK enters at the bottom edge and stays below the WTA rows. PWELL rises to the pair's tap strip
+    # onto the via stack of XCW's island.
+    block.riser("CK", 31.5, [limiter.gate("CK"), control.gate("CK"), (bottom, 2)])
+    block.riser("CKB", 30.5, [limiter.strip("CKB"), control.strip("CKB"), control.gate("CKB")])
+    block.riser("PWELL", 54.5, [control.strip("PWELL"), (island_y, 3), pair.rail()])
+    block.via(54.5, island_y, 3, 5)
 
     # WTA RISERS
     block.riser("SENSEINP", 8.8, [sense.strip("SENSEINP"), comparator.strip("SENSEINP")])
@@ -312,7 +307,7 @@ def draw(labels=True):
     block.port("OUT", 0.19, out_y, kit.METAL2, labels)
     for net, x in (("PD", 0.6), ("IBT", 2.7), ("IB2", 3.4), ("VDDT", 4.1), ("VDD", 4.8), ("VSS", 5.5),
                    ("WFORCE", 7.44), ("WFORCEFB", 9.72), ("WEN", 14.0), ("IBPK", 25.3), ("IBW", 26.0),
-                   ("IMON", 47.7)):
+                   ("IMON", 47.7), ("CK", 31.5)):
         block.port(net, x, bottom, kit.METAL3, labels)
 
     block.finish()

@@ -70,6 +70,14 @@ def draw():
     connect(cell, switch_ports["GUARD"], turn, kit.METAL3, through=turn[0])
     connect(cell, turn, out, kit.METAL2)
 
+    # SWITCH CLOCK TO THE PAIR WELL'S SWITCH
+    # CK drops from the switch's bottom edge to Metal4 between the cells and the VSS rail, runs under
+    # the hold capacitor's grounded plate and rises into the buffer's bottom edge, far from HOLD.
+    ck_y = -1.0
+    ck_start, ck_end = switch_ports["CK"], buffer_ports["CK"]
+    connect(cell, ck_start, (ck_start[0], ck_y, kit.METAL4), kit.METAL2)
+    connect(cell, (ck_start[0], ck_y, kit.METAL4), ck_end, kit.METAL4)
+
     # SUPPLY RAILS
     left = -GAP
     right = buffer_x + buffer_box[1][0] + GAP
