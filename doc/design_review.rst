@@ -218,3 +218,69 @@ The landed IP was read as at a design review and run against cases of our own on
      - low
      - None, because XSW ties the capacitor to IB2 in power-down whichever state XSC takes.
      - startup bench
+
+
+Supply revision
+---------------
+
+The review of the supply repair (Q1 to Q8) found that a supply step shortly before the ADC's sampling instant reached the held sample, that the wake missed its row at a low reference, and that the repair itself cost a fifth of the core. The revision attributed the supply-step response to device groups first (doc/failures.md), then built the rejection into the bias and the buffer and took the switched decoupling out, so rows N1 to N4 above describe a circuit that no longer exists. Two more faults turned up in the pair's well, one on our own droop runs (V1) and one in a CI run (V2). Figures name their bench and run and say whether the blocks were extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Q1
+     - A 20 mV step of VDD moved VOUT by -1.06 mV at once on the extracted blocks, and a square wave whose edge lands 20 ns before the sampling instant shifted every held sample by 0.66 to 0.72 mV. The bounce bench's eight phases did not see it.
+     - high
+     - A supply-step bench with its own row of 0.4 mV at every corner, and sixteen phases in the bounce bench. The attribution named the input pair's VDD wells (0.18 mV on the hold node), the pull-up with its decoupling and the reference. The pull-up is cascoded with its cascode gate held to VDD by a MOS capacitor, the monitor cascode is small, the input pair sits in a well of its own that a switch on CK ties to VDD in track and that floats on 1 pF through the hold, IB2 is wired over VDD wells and away from PD, and the bias carries 2 pF on IREF. The worst step changes are 0.353, 0.331 and 0.385 mV at typical, slow and fast, and the bounce figures 0.286, 0.287 and 0.284 mV (sign-off run of d803393, extracted).
+     - supply_step bench (row supply_step), bounce bench (row supply_bounce), `make attribution`, doc/failures.md
+   * - Q2
+     - With the reference at 70 nA the wake took 55 us at slow against the 40 us row, and the crossings did not run the startup bench.
+     - high
+     - The crossings run the startup bench at 70 and 130 nA at all three corners. The decoupling capacitor that the limiter had to recharge is gone, and the bias's filtered gate line is shorted to the diode in power-down and for about 20 us after release, so the wake at slow is 15 us (startup bench, sign-off run of d803393, extracted). At 70 and 130 nA the wake is 15 us at every corner (`make crossings`, run of d803393, extracted).
+     - startup bench, `make crossings`, doc/crossings.md
+   * - Q3
+     - The switched decoupling took 14 devices and about 4,600 um2 of the core's 21,754 um2 and doubled the wake.
+     - medium
+     - Taken out. The core is 206.6 x 86.7 um (17,905 um2), and the pair well's 1 pF lies over the second-stage row. The bias grew from 1,528 to 3,366 um2 with its gate filter and the reference capacitor.
+     - area figures of signoff/core.toml and signoff/bias.toml
+   * - Q4
+     - A smaller quiescent pull-up would move Rz's zero towards the right half plane at the FB-wins peak.
+     - high
+     - None needed. The pull-up keeps 30 units at 1.5 uA, and the FB-wins margin at fast is 52.8 degrees (stability bench, sign-off run of d803393, extracted). With the reference at 70 nA it is 47.42 degrees (`make crossings`, run of d803393, extracted).
+     - stability bench (row pm_peak), `make crossings`
+   * - Q5
+     - A thin-oxide megohm in the bias filter passes nanoamps of gate current into the filtered line at ff 70 C, and its gate on a line that follows VDD couples the supply back in.
+     - high
+     - Four sg13_hv_nmos of 0.3 x 10 um, which draw no gate current in the models, with their gates on SMOOTH, which is VDD through 2.4 MOhm of thick-oxide PMOS and so follows VDD only below about 1 MHz. The bias bench prints each output's change per volt of VDD from 1 kHz to 10 MHz with the bench reference and the DC outputs at every corner. At 1 MHz the outputs move by 30 to 67 nA/V over the corners, the worst over the sweep is 335 nA/V at 10 MHz at slow, and the DC outputs at fast are 53.9 nA with the bench reference and 48.6 nA with a bare 100 nA (bias bench, sign-off run of d803393, extracted bias).
+     - bias bench (row bias_outputs and its supply figures)
+   * - Q6
+     - A filter inside the power-down path started from 0 V at each release and stretched the wake to 55 us.
+     - high
+     - Power-down acts on the cascode line alone. The gate line is shorted to the diode while PD is high and while WAKE, kicked by the rise of RUN, decays over about 20 us, so the filter's corner (13 kHz at slow) no longer sets the wake. The reference capacitor stays charged in power-down, because the reference stack stays on.
+     - startup bench
+   * - Q7
+     - Pull-up units switched by the test mode would make the offset depend on the mode.
+     - medium
+     - None needed. No unit of the buffer is switched by the mode.
+     - blocks/nonslew_buffer.sp
+   * - Q8
+     - psrr_sweep runs in TM 11 with the test bus on OUT, so its lowest figure is not the buffer of normal mode.
+     - low
+     - The row's text states the mode, and the datasheet gives the held-sample figures (psrr, bounce, supply_step), which run in normal mode, beside the sweep.
+     - psrr_sweep bench (row psrr_through_wideband), datasheet
+   * - V1
+     - With the input pair in a well of its own held only by the diode XWELL, the well floated 0.1 to 0.2 V below VDD and drifted through the hold, which put 0.320 mV of droop on the held node at fast (droop bench, schematic) against 0.2 mV.
+     - high
+     - The well was first held to VDD through 2.8 MOhm and filtered by 2 pF, which brought the droop to 0.051 mV at fast (run of dbfc631, extracted) but failed the exthold row (V2). It is now tied to VDD in track and floats in the hold, and the droop at fast is 0.024 mV (droop bench, sign-off run of d803393, extracted).
+     - droop bench (row droop)
+   * - V2
+     - With the well held through 2.8 MOhm, the CI run of 9d19cfd missed the exthold row: the extended-hold droop differed from the normal hold's slope by 72.7 to 102.4% at 70 C against 30%, because the well relaxed from each hold's kick through the normal hold's window.
+     - high
+     - The well has no resistor. A 0.3 x 5 um PMOS driven from CK ties it to VDD in track and in through mode, and it floats on 1 pF through the hold, so a kick leaves no charge behind. The mismatch is 0.2, 15.0 and 1.7 % at typical, slow and fast (sign-off run of d803393, extracted). The cuts that failed on the way are in doc/failures.md.
+     - exthold bench (row hold_agreement), supply_step bench

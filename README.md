@@ -18,32 +18,32 @@ The datasheet is doc/datasheet.md. The bench conventions are in doc/benches.md, 
 
 ## Results
 
-Every analog block is drawn, and every row below simulates the extractions of the core (switch, hold capacitor and buffer), the bias and the test mux, with the kit's inverters and buffers read from the kit's library GDS. Only the controller stays RTL, run in ngspice through d_cosim, so signoff's table prints the transistor rows as met on the extracted layouts. The figures come from `signoff run` of signoff/core.toml, bias.toml, testmux.toml and nonslew.toml on commit 681cbc6 in this working tree (the sign-off run of 681cbc6). Core, bias and test mux printed SIGNOFF PASS. nonslew printed SIGNOFF OPEN, because the project's own supply-bounce row misses its bound at fast and stands in signoff/pending. Worst is over the three corners, and over the fixed-seed samples where the row has them. The .ci/run of 36896ef, after the model bench's through-mode deck was set to hold the WTA off, gave the same figures except the model's agreement with the transistors, 0.50 dB.
+Every analog block is drawn, and every row below simulates the extractions of the core (switch, hold capacitor and buffer), the bias and the test mux, with the kit's inverters and buffers read from the kit's library GDS. Only the controller stays RTL, run in ngspice through d_cosim, so signoff's table prints the transistor rows as met on the extracted layouts. The figures come from `signoff run` of signoff/core.toml, bias.toml, testmux.toml and nonslew.toml in the .ci/run of commit d803393 on a clean clone (the sign-off run of d803393). All four printed SIGNOFF PASS, and signoff/pending is empty. Worst is over the three corners, and over the fixed-seed samples where the row has them.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| settling of the 0.4 V step to 0.4 mV | at most 6 us | 2.52 us | slow | met |
-| settling, stretch | at most 3 us | 2.52 us | slow | met (stretch) |
-| SFDR of held samples | at least 60 dB | 79.9 dB | fast | met |
-| PSRR at 1 kHz | at least 40 dB | 67.2 dB | slow | met |
-| PSRR at 1 kHz, 5 mismatch samples | at least 40 dB | 66.3 dB | typical, sample 5 | met |
-| droop over 12 us, worse of 0.5 and 0.1 V held | at most 0.2 mV | 0.039 mV | fast | met |
-| output noise, .noise estimate plus kT/C | at most 200 uV | 134 uV | typical | met |
-| power, test bus off | at most 4 uW | 3.51 uW | typical | met |
-| phase margin, WTA quiescent | at least 50 deg | 80.8 deg | fast | met |
-| phase margin, WTA at either peak | at least 45 deg | 54.0 deg | fast | met |
-| phase margin, test bus on OUT | at least 45 deg | 61.7 deg | fast | met |
-| power-down release to a settled held sample | at most 40 us | 35 us | typical and slow | met |
-| function, worst held-sample error, typical | at most 4 mV | 0.47 mV | typical | met |
-| function, worst held-sample error | at most 4 mV | 0.64 mV | fast | met |
-| monitor current against tail/10 | at most 20% | 0.013% | typical | met |
-| monitor current, 10 mismatch samples | at most 20% | 2.4% | typical, sample 1 | met |
-| extended-hold droop against normal-hold leakage, 70 C | at most 30% | 4.9% | slow at 70 C | met |
-| untrimmed offset, 30 mismatch samples | reported | -4.53 to 3.92 mV | typical | reported |
+| settling of the 0.4 V step to 0.4 mV | at most 6 us | 2.44 us | slow | met |
+| settling, stretch | at most 3 us | 2.44 us | slow | met (stretch) |
+| SFDR of held samples | at least 60 dB | 79.5 dB | fast | met |
+| PSRR at 1 kHz | at least 40 dB | 74.9 dB | slow | met |
+| PSRR at 1 kHz, 5 mismatch samples | at least 40 dB | 72.2 dB | typical, sample 5 | met |
+| droop over 12 us, worse of 0.5 and 0.1 V held | at most 0.2 mV | 0.024 mV | fast | met |
+| output noise, .noise estimate plus kT/C | at most 200 uV | 151 uV | typical | met |
+| power, test bus off | at most 4 uW | 3.36 uW | typical | met |
+| phase margin, WTA quiescent | at least 50 deg | 80.7 deg | fast | met |
+| phase margin, WTA at either peak | at least 45 deg | 52.8 deg | fast | met |
+| phase margin, test bus on OUT | at least 45 deg | 61.1 deg | fast | met |
+| power-down release to a settled held sample | at most 40 us | 15 us | every corner | met |
+| function, worst held-sample error, typical | at most 4 mV | 0.46 mV | typical | met |
+| function, worst held-sample error | at most 4 mV | 0.67 mV | fast | met |
+| monitor current against tail/10 | at most 20% | 0.32% | slow | met |
+| monitor current, 10 mismatch samples | at most 20% | 6.1% | typical, sample 6 | met |
+| extended-hold droop against normal-hold leakage, 70 C | at most 30% | 15.0% | slow at 70 C | met |
+| untrimmed offset, 30 mismatch samples | reported | -5.16 to 4.35 mV | typical | reported |
 | controller testbench failures | 0 | 0 | RTL | met |
 | controller outputs unknown after reset | 0 | 0 | RTL | met |
-| model SFDR against the transistors (model 83.9 dB, transistors 83.4 dB) | at most 3 dB | 0.48 dB | typical | met |
-| model SNDR over 4096 samples, stretch | at least 58 dB | 60.6 dB | typical | met (stretch) |
+| model SFDR against the transistors (model 83.8 dB, transistors 83.3 dB) | at most 3 dB | 0.47 dB | typical | met |
+| model SNDR over 4096 samples, stretch | at least 58 dB | 59.5 dB | typical | met (stretch) |
 | controller flow, routing violations | 0 | 0 | RTL through the flow | met |
 | controller setup slack, 5% derate | at least 0 ns | 298.7 ns | slow | met |
 | controller hold slack, 5% derate | at least 0 ns | 0.100 ns | fast | met |
@@ -52,38 +52,39 @@ The project adds rows of its own:
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| PSRR at 1 kHz in through mode, AC | at least 40 dB | 79.9 dB | fast | met |
-| held samples under a 20 mVpp 1.1 MHz square wave on VDD, eight phases | at most 0.4 mV | 0.435 mV | fast | not met, pending |
-| lowest through-mode PSRR from 1 kHz to 10 MHz, stretch | at least 30 dB | 26.7 dB | slow, at 10 MHz | not met (stretch), pending |
-| model SFDR predicted from the block simulations | at least 60 dB | 83.9 dB | typical | met |
-| held-sample error for a full-scale step exactly at the hold edge, stretch | at most 4 mV | 1.12 mV | fast | met (stretch) |
-| power at every corner, stretch | at most 4 uW | 4.003 uW | fast | not met (stretch), pending |
+| PSRR at 1 kHz in through mode, AC | at least 40 dB | 86.2 dB | fast | met |
+| held samples under a 20 mVpp 1.1 MHz square wave on VDD, sixteen phases | at most 0.4 mV | 0.287 mV | slow | met |
+| held samples after a 20 mV step of VDD 20 ns to 2 us before the sampling instant | at most 0.4 mV | 0.385 mV | fast | met |
+| lowest through-mode PSRR from 1 kHz to 10 MHz, stretch | at least 30 dB | 31.8 dB | fast, at 282 kHz | met (stretch) |
+| model SFDR predicted from the block simulations | at least 60 dB | 83.6 dB | fast | met |
+| held-sample error for a full-scale step exactly at the hold edge, stretch | at most 4 mV | 1.26 mV | slow | met (stretch) |
+| power at every corner, stretch | at most 4 uW | 3.96 uW | fast | met (stretch) |
 
 Each drawn block also signs off alone:
 
 | check | core | bias | test mux |
 |---|---|---|---|
 | DRC, the kit's KLayout deck | no violation | no violation | no violation |
-| LVS, Magic and netgen | 213 devices and 17 ports match | 93 devices and 8 ports match | 12 devices and 7 ports match |
-| extracted wiring | 728 fF | 220 fF | 16 fF |
-| own row | phase margin, WTA quiescent: 80.8 deg worst against at least 50 | outputs against 50 nA with the bench reference and a bare 100 nA: 7.8% worst against at most 10% | current out of OUT with both gates off: 42.0 pA worst against at most 50 pA |
+| LVS, Magic and netgen | 217 devices and 17 ports match | 103 devices and 8 ports match | 12 devices and 7 ports match |
+| extracted wiring | 696 fF | 305 fF | 16 fF |
+| own row | phase margin, WTA quiescent: 80.7 deg worst against at least 50 | outputs against 50 nA with the bench reference and a bare 100 nA: 7.8% worst against at most 10% | current out of OUT with both gates off: 42.0 pA worst against at most 50 pA |
 | LU.b and wide-line spaces, own measurement | 0 and 0 | 0 and 0 | 0 and 0 |
-| drawn area | 21,754 um2 | 1,528 um2 | 156 um2 |
+| drawn area | 17,905 um2 | 3,366 um2 | 156 um2 |
 | planted fault | hold node drawn to FB, caught by LVS | one IBT unit drawn onto IB2, caught by the bias row | none |
 
-The supply repair holds the pull-up's gate to VDD with a 4 pF MIM that a switch takes off while the WTA boosts the pull-up, which raised the lowest through-mode PSRR from 12 to 13 dB near 355 kHz to 26.7 to 27.8 dB and settled the ADC's kick faster at every corner. Held samples under the supply bounce still move by up to 0.435 mV at fast, against the project's own bound of 0.4 mV, through the pull-up's drain junctions and the input pair's wells on VDD. doc/failures.md records the attempts, and the design review (N3) the dependence on the bounce's phase.
+The supply revision builds the rejection into the bias and the buffer. The bias filters its gate line through thick-oxide devices and carries 2 pF on IREF, the pull-up is cascoded, IB2 is wired over VDD wells, and the input pair's well is tied to VDD in track and floats through the hold. The switched decoupling of the first repair is gone, which took the core from 21,754 to 17,905 um2 and the wake from power-down back to 15 us. doc/failures.md keeps the attribution of the supply-step response to device groups and the attempts on the way.
 
 The startup figure is the first held sample after power-down is released, sampled every 20 us from 15 us on.
 
 The model rows come from the numpy model in nonslew/model.py, whose parameters the model bench fits at the same corner from block simulations of the extracted blocks (a through-mode DC sweep with .noise and the loop gain, the WTA's tail current against its input difference, and seven normal cycles for pedestal, droop, tracking and the ADC's kick each way). The model's SFDR is computed with its noise off, because devices are silent in an ngspice transient, and its noise (the .noise estimate of the buffer plus kT/C) enters only the SNDR. The controller's figures come from the kit's OpenROAD flow (flow/run.py), whose setup slack is the 400 ns budget of the TRACK-gate latch input less its path, and whose hold slack at fast equals the flow's 0.1 ns repair margin.
 
-Five faults are planted, each a patch applied to a copy: the monitor unit's gate drawn onto the WTA bias line (caught by the monitor row), the hold node drawn to the buffer's FB input (caught by the core's LVS), the switch's boost capacitor drawn at a tenth of its area (caught by the modelfit row at slow), an extended-hold count that ends one CLK period late (caught by the controller testbench's count check), and one of the bias's IBT mirror units drawn onto the IB2 output (caught by the bias row, 19 to 23% against 10%).
+Five faults are planted, each a patch applied to a copy: the monitor unit's gate drawn onto the WTA bias line (caught by the monitor row), the hold node drawn to the buffer's FB input (caught by the core's LVS), the switch's boost capacitor drawn at a tenth of its area (caught by the modelfit row at slow), an extended-hold count that ends one CLK period late (caught by the controller testbench's count check), and one of the bias's IBT mirror units drawn onto the IB2 output (caught by the bias row, 19.4 to 22.5% against 10%).
 
 ## Use
 
-`make` draws the blocks and runs the function bench at the typical corner, and writes build/plots/function_typical.png with VIN, HOLD and VOUT. `make gds` draws the core, the bias and the test mux into build/gds from the kit's PCells and the layout scripts. `make test` runs what CI runs: the pytest tests of the measurement code, the model, the flow's report reader and the PCell loader, and the four sign-offs, `signoff run` of signoff/core.toml, bias.toml and testmux.toml (each drawn block's DRC, LVS, extraction, its own row and the own rule measurements) and of signoff/nonslew.toml (every row of the specification on the extracted blocks). `make sim BENCH=settle CORNER=slow` runs one bench at one corner while designing, `make flow` runs the controller's OpenROAD flow in build/flow, `make plots` renews the datasheet's plots, and `make crossings` reruns the crossings of the ranges and rewrites doc/crossings.md, outside CI.
+`make` draws the blocks and runs the function bench at the typical corner, and writes build/plots/function_typical.png with VIN, HOLD and VOUT. `make gds` draws the core, the bias and the test mux into build/gds from the kit's PCells and the layout scripts. `make test` runs what CI runs: the pytest tests of the measurement code, the model, the flow's report reader and the PCell loader, and the four sign-offs, `signoff run` of signoff/core.toml, bias.toml and testmux.toml (each drawn block's DRC, LVS, extraction, its own row and the own rule measurements) and of signoff/nonslew.toml (every row of the specification on the extracted blocks). `make sim BENCH=settle CORNER=slow` runs one bench at one corner while designing, `make flow` runs the controller's OpenROAD flow in build/flow, `make plots` renews the datasheet's plots, `make crossings` reruns the crossings of the ranges and rewrites doc/crossings.md, and `make attribution` prints the supply-step attribution, all outside CI.
 
-The project needs the sign-off command `signoff`, which is installed on the design machines. It runs the benches at the typical, slow and fast corners, with fixed-seed mismatch samples where a row asks for them, and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. A row or part that is not met or not built stands in signoff/pending with its reason, and the verdict is then SIGNOFF OPEN. At commit 681cbc6 the list holds the supply-bounce row and two missed stretch targets (the wideband PSRR and the power at every corner), so nonslew is not signed off.
+The project needs the sign-off command `signoff`, which is installed on the design machines. It runs the benches at the typical, slow and fast corners, with fixed-seed mismatch samples where a row asks for them, and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. A row or part that is not met or not built stands in signoff/pending with its reason, and the verdict is then SIGNOFF OPEN. In the sign-off run of d803393 the list is empty and all four configurations print SIGNOFF PASS.
 
 ## Tools
 

@@ -10,7 +10,7 @@ Every locked figure comes from one deck in benches/ (or the controller testbench
 - CLK is held low except in the exthold bench, because only the extended hold uses the test clock. A running CLK tripled the CPU time of the normal-mode benches.
 - The ADC is a kit 2 pF MIM behind a kit transmission gate of about 1 kOhm (`bench_adc`). VIN comes through 20 kOhm with 0.5 pF at the multiplexer node (`bench_source`). IREF is 100 nA from VDD with 100 MOhm and 1 pF across it, so its power is counted. The test bus carries 10 pF and a 10 MOhm meter, or in the monitor bench a 0.6 V source.
 - The core is simulated from its extraction, which is flat. Benches probe two inner nets, the hold node as `xdut.xip.xcore.hold` and the switch gate as `xdut.xip.xcore.xswitch_gate`, and both names are labelled in the core's top cell. A deck that probes a net inside the core must use the extracted name.
-- The bounce bench compares the two halves of one transient, because a second transient in one ngspice session cannot reuse the controller's co-simulation (its outputs stay at 0 V with only a warning) and two instances of one .vvp crash ngspice. At 1.10625 MHz a 20 us cycle holds 22.125 periods of the square wave, so the ADC's instant steps by an eighth of a period from one cycle to the next and the eight bounced samples see eight phases. The bounce starts at 177 us, after the last sample of the clean half (175 us) and before the bounced half's first track phase, and cycles 0 and 8 hold the same channel, so the two halves share their history. The ADC's sample is read 0.5 us after its switch opens.
+- The bounce and supply_step benches compare parts of one transient, because a second transient in one ngspice session cannot reuse the controller's co-simulation (its outputs stay at 0 V with only a warning) and two instances of one .vvp crash ngspice. The bounce bench runs the function bench's eight channels three times. At 1.103125 MHz a 20 us cycle holds 22 and a sixteenth periods of the square wave, so the ADC's instant steps by a sixteenth of a period from one cycle to the next and the sixteen bounced samples see sixteen phases. The bounce starts at 176.949 us, after the last sample of the clean third (175 us) and before cycle 9 starts to track, and cycles 0, 8, 16 and 24 hold the same channel, so sample k, k + 8 and k + 16 share their history. The odd cycles see the phases of the earlier eight-phase bench and the even ones those shifted by a sixteenth. The ADC's sample is read 0.5 us after its switch opens.
 - The AC benches (stability, noise) hold the switch on through THRU, which gives the hold node a DC level, at VIN of 0.1, 0.3 and 0.5 V for the loop gain.
 
 ## Figures
@@ -30,7 +30,8 @@ Every locked figure comes from one deck in benches/ (or the controller testbench
 | function | eight channels (0.1, 0.5, 0.3, 0.45, 0.15, 0.5, 0.1, 0.3 V) in normal mode | error_mv (worst held sample against its channel), switch_delay_ns (TRACK pin to the switch gate, both at mid-supply, worst edge) |
 | startup | VDD ramped over 10 us with PD high, PD released at 20 us, VIN 0.3 V | wake_us (release to the first held sample that stays within 0.4 mV of the last), powerdown_nw |
 | psrr_sweep | AC from VDD to VOUT in through mode (TM 11 levels at the inputs of the IP's own kit buffers), 0.3 V in, ADC load and test bus on OUT, 1 kHz to 10 MHz | psrr_1k_db, psrr_10k_db, psrr_100k_db, psrr_1meg_db, psrr_min_db and psrr_min_khz (the lowest rejection over the sweep and its frequency), through_offset_mv |
-| bounce | the function bench's eight channels twice in one transient of sixteen cycles, with a 20 mV peak-to-peak square wave (2 ns edges, 1.10625 MHz) in series with VDD from 177 us on | bounce_mv (worst change of the ADC's sample of channel k + 8 against channel k), hold_bounce_mv (the same on the hold node) |
+| bounce | the function bench's eight channels three times in one transient, with a 20 mV peak-to-peak square wave (2 ns edges, 1.103125 MHz) in series with VDD from 176.949 us on | bounce_bench_phases_mv and bounce_shifted_phases_mv (worst change of a bounced sample against the clean one of the same channel, over the odd and the even cycles), bounce_mv (the worse of the two), hold_bounce_mv (the same on the hold node) |
+| supply_step | seven channels three times: clean, then with VDD 20 mV lower and then 20 mV higher from a step (2 ns edges) whose mid-point lies 20, 50, 100, 200 or 500 ns, 1 or 2 us before the ADC's switch opens, VDD returning 1 us after that instant | step_fall_20ns_mv to step_rise_2us_mv (each stepped sample against the clean one of the same channel history), step_mv (the worst of them), hold_step_mv (the same on the hold node) |
 | aperture | full-scale channel steps exactly at the TRACK pin's falling edge, each way, and the same steps 100 ns after the edge as references | edge_error_mv (worse direction), edge_error_rise_mv, edge_error_fall_mv, aperture_rise_mv, aperture_fall_mv (the part caused by stepping at the edge) |
 | modelfit | nonslew/model_bench.py fit: three block decks of its own on the configured netlists (through-mode DC sweep with .noise, the loop gain and the core's input admittance; the WTA's tail current against INP minus FB with the loop open; seven normal cycles of the whole IP from 0.1 to 0.5 V for pedestal, droop, tracking and the ADC's kick each way), the model's parameters fitted from them, and the model's own figures | each parameter, sfdr_db (model, noise off, 128 samples), sndr_db (4096 samples, noise on, seed 1) |
 | model | nonslew/model_bench.py compare: the same, and the transistors on the sfdr bench's record, at typical only | as modelfit, and transistor_sfdr_db, sfdr_error_db |
@@ -51,14 +52,18 @@ The two blocks are drawn as well, and each has a configuration of its own (signo
 
 | bench | deck | figures |
 |---|---|---|
-| bias | two copies of nonslew_bias, one fed by the bench reference and one by a bare 100 nA source, each output into the PMOS diode units that take it inside the buffer (two 2/4 um units on IBT, one 2/2 um unit on IB2, five 1/2 um units on IBW and on IBPK), operating point at the corner | the eight output currents, output_error_pct (the worst distance of any of them from 50 nA) |
+| bias | two copies of nonslew_bias, one fed by the bench reference and one by a bare 100 nA source, each output into the PMOS diode units that take it inside the buffer (two 2/4 um units on IBT, one 2/2 um unit on IB2, five 1/2 um units on IBW and on IBPK), operating point at the corner, then AC from VDD from 1 kHz to 10 MHz | the eight output currents, output_error_pct (the worst distance of any of them from 50 nA), each output's change per volt of VDD at 1 MHz with the bench reference (ibt_1mhz_na_per_v and so on), bias_supply_na_per_v and bias_supply_khz (the worst over the outputs and the sweep, and its frequency) |
 | testmux | both gates off through kit buffers from VDD, OUT at 0.5 V, ATB at 0 V, IMON at VDD, operating point at the corner | out_leak_pa (the size of the current out of OUT, which may flow either way), bus_leak_pa (the current into ATB) |
 
 The test mux row reads OUT and not ATB, because on a flat extraction the two gates' leakage cannot be told apart at the bus, and the monitor gate's PMOS with IMON at VDD sets most of the current into ATB.
 
 ## Crossings
 
-`make crossings` runs the settle, stability, droop, monitor and function benches at the crossings of the specification's ranges that the sign-off corners leave out, from a configuration that nonslew/crossings.py writes into build/crossings with its own corners, and rewrites doc/crossings.md. It also runs the stability and settle benches at the slow and fast corners, and the power bench at typical, with the bench reference's source at 70 and 130 nA. Those runs use copies of the decks that include a copy of benches/lib/interface.sp with the other current, because a parameter in the library would override one from the corner. Everything runs outside CI.
+`make crossings` runs the settle, stability, droop, monitor and function benches at the crossings of the specification's ranges that the sign-off corners leave out, from a configuration that nonslew/crossings.py writes into build/crossings with its own corners, and rewrites doc/crossings.md. It also runs the stability and settle benches at the slow and fast corners, the power bench at typical and the startup bench at all three corners, with the bench reference's source at 70 and 130 nA. Those runs use copies of the decks that include a copy of benches/lib/interface.sp with the other current, because a parameter in the library would override one from the corner. Everything runs outside CI.
+
+## Supply-step attribution
+
+`make attribution` (nonslew/attribution.py, outside CI) takes signoff's netlist of the psrr_sweep bench and builds a step deck of its own: a settled start of 25 us, a falling 20 mV step of VDD and 0.5 V in. It prints the change of the ADC's sample and of the hold node 20 ns to 2 us after the step for the whole circuit and with each device group's supply terminals moved onto a quiet copy of VDD. With --extracted it runs on the extractions, where the groups are whole blocks, capacitors between named nets (cap:) and transistors chosen by their gate net (mos:). doc/failures.md holds its tables.
 
 ## The controller's flow
 

@@ -2,7 +2,7 @@
 
 nonslew is a 50 kS/s track-and-hold in IHP SG13G2 for the 10-bit SAR ADC of a 16-channel biopotential chip. A bootstrapped NMOS T-switch samples the channel at VIN onto a 4 pF MIM hold capacitor, and a two-stage Miller buffer in weak inversion drives the held voltage into the ADC's 2 pF sampling capacitor. A winner-take-all (WTA) sensor raises its tail and second-stage currents only while its two inputs are far apart, which lets it recover the ADC's kick of up to 0.4 V within 6 us.
 
-Every transistor figure on this page simulates every analog block from its extracted layout (the core, the bias and the test mux), the kit's cells from the kit's library GDS, and the controller as RTL through d_cosim. Unless a line says otherwise, the figures come from `signoff run` of signoff/nonslew.toml, core.toml, bias.toml and testmux.toml on commit 681cbc6 (the sign-off run of 681cbc6 below). Figures of the numpy model say so and name their run.
+Every transistor figure on this page simulates every analog block from its extracted layout (the core, the bias and the test mux), the kit's cells from the kit's library GDS, and the controller as RTL through d_cosim. Unless a line says otherwise, the figures come from `signoff run` of signoff/nonslew.toml, core.toml, bias.toml and testmux.toml in the .ci/run of commit d803393 on a clean clone (the sign-off run of d803393 below). Figures of the numpy model say so and name their run.
 
 ## Blocks
 
@@ -10,8 +10,8 @@ Every transistor figure on this page simulates every analog block from its extra
 |---|---|
 | nonslew_switch | bootstrapped T-switch: 2 um outer and 0.5 um inner NMOS at L 0.13 um, 0.3 um guard switch that holds the middle node at VOUT in hold, 0.2 pF cap_cmim boost capacitor, own clock chain, static through-mode path with the gates at VDD |
 | nonslew_hold | one 51.6 um square cap_cmim, 4.0 pF (3.6 pF at cap bcs) |
-| nonslew_buffer | PMOS input pair 20/1 um per side with its wells on VDD, NMOS mirror load, NMOS second stage of twelve mirror units, 1.5 uA PMOS pull-up whose gate a 4 pF cap_cmim holds to VDD except while the WTA boosts it, 1.5 pF cap_cmim Cc with a 31 kOhm rppd Rz, ten 25 nA tail units and one monitor unit on VDDT with a cascode from OUT, WTA sensor with a dead zone of about 40 mV and limiters from IBPK |
-| nonslew_bias | cascoded NMOS mirror of IREF (15 units against 7 per output), four outputs of 47 to 54 nA, power-down |
+| nonslew_buffer | PMOS input pair 20/1 um per side in a well of its own, tied to VDD by a switch on CK in track and floating on a 1 pF cap_cmim through the hold, NMOS mirror load, NMOS second stage of twelve mirror units, 1.5 uA PMOS pull-up of 30 units with a cascode whose gate a MOS capacitor holds to VDD, 1.5 pF cap_cmim Cc with a 31 kOhm rppd Rz, ten 25 nA tail units and one monitor unit on VDDT with a small cascode from OUT, WTA sensor with a dead zone of about 40 mV and limiters from IBPK |
+| nonslew_bias | cascoded NMOS mirror of IREF (15 units against 7 per output), four outputs of 47 to 54 nA, gate line filtered through four thick-oxide devices onto a 1.5 pF cap_cmim, 2 pF cap_cmim on IREF, power-down on the cascode line |
 | nonslew_testmux | two transmission gates onto ATB (three stacked NMOS beside a PMOS each), 10 to 30 kOhm at typical, under 50 pA from OUT when off |
 | nonslew_core | switch, hold capacitor and buffer, with GUARD on VOUT, drawn and extracted |
 | nonslew_ip | core, bias, test mux, the controller through d_cosim and its kit buffers |
@@ -34,7 +34,7 @@ Every transistor figure on this page simulates every analog block from its extra
 
 ## Timing
 
-The multiplexer must advance no earlier than 100 ns after the hold edge, and the ADC's acquisition window runs from 100 ns to 6 us after it. The switch gate falls through mid-supply 0.44 to 0.88 ns after the TRACK pin does (over the corners), through the controller, its kit buffer and the switch's own clock chain. TRACK reaches the switch through gates only, so the sampling instant does not depend on CLK.
+The multiplexer must advance no earlier than 100 ns after the hold edge, and the ADC's acquisition window runs from 100 ns to 6 us after it. The switch gate falls through mid-supply 0.50 to 1.00 ns after the TRACK pin does (over the corners), through the controller, its kit buffer and the switch's own clock chain. TRACK reaches the switch through gates only, so the sampling instant does not depend on CLK.
 
 A channel that steps exactly at the hold edge, against the rule above, still gives a held sample within about 1.2 mV (aperture bench). The source behind the 20 kOhm steps with the TRACK pin's driver input, 35 to 133 ps ahead of the pin's edge, so the case is slightly pessimistic. The error is the held VOUT at the end of the ADC window against the channel held before the step, and its part caused by stepping at the edge is found against the same step 100 ns after the edge.
 
@@ -61,69 +61,84 @@ While RST_N is low the switch clock follows the mode. In modes 00 and 01 it is T
 
 ## Performance
 
-The specification's rows, with the worst figure over the corners and samples, are in the results table of the README. The figures below come from the same run (the sign-off run of 681cbc6, every analog block extracted).
+The specification's rows, with the worst figure over the corners and samples, are in the results table of the README. The figures below come from the same run (the sign-off run of d803393, every analog block extracted).
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| settling of the ADC kick after a 0.4 V step (us) | 1.46 | 2.52 | 2.12 |
-| overshoot after the kick (mV) | 4.5 | 24.1 | 4.7 |
-| error 6 us after the hold edge (mV) | 0.003 | 0.023 | 0.002 |
-| SFDR of held samples (dB) | 83.4 | 84.1 | 79.9 |
-| PSRR at 1 kHz (dB) | 67.9 | 67.2 | 67.7 |
-| phase margin, WTA quiescent (deg) | 81.9 | 83.2 | 80.8 |
-| phase margin, lower WTA peak (deg) | 55.2 | 62.7 | 54.0 |
-| phase margin, test bus on OUT (deg) | 62.8 | 66.3 | 61.7 |
-| unity-gain frequency, WTA quiescent, VIN 0.3 V (kHz) | 394 | 381 | 395 |
-| function bench, worst held-sample error (mV) | 0.47 | 0.34 | 0.64 |
-| monitor error (%) | 0.013 | 0.005 | 0.013 |
-| extended-hold against normal-hold leakage at 70 C (%) | 4.1 | 4.9 | 1.3 |
-| power, test bus off (uW) | 3.51 | 2.74 | 4.00 |
-| power in power-down, IREF included (nW) | 134 | 115 | 242 |
-| release of power-down to the first settled held sample (us) | 35 | 35 | 15 |
-| PSRR at 1 kHz in through mode, AC (dB) | 86.7 | 86.4 | 79.9 |
-| held samples under a 20 mV square wave at 1.1 MHz on VDD, worst change (mV) | 0.38 | 0.37 | 0.44 |
-| TRACK pin to the switch gate, both at mid-supply, worst of eight edges (ns) | 0.59 | 0.88 | 0.44 |
+| settling of the ADC kick after a 0.4 V step (us) | 1.19 | 2.44 | 2.14 |
+| overshoot after the kick (mV) | 5.9 | 21.4 | 5.0 |
+| error 6 us after the hold edge (mV) | 0.001 | 0.003 | 0.002 |
+| SFDR of held samples (dB) | 83.3 | 83.7 | 79.5 |
+| PSRR at 1 kHz (dB) | 75.0 | 74.9 | 75.9 |
+| phase margin, WTA quiescent (deg) | 81.7 | 83.0 | 80.7 |
+| phase margin, lower WTA peak (deg) | 54.1 | 61.5 | 52.8 |
+| phase margin, test bus on OUT (deg) | 62.0 | 65.5 | 61.1 |
+| unity-gain frequency, WTA quiescent, VIN 0.3 V (kHz) | 396 | 382 | 397 |
+| function bench, worst held-sample error (mV) | 0.46 | 0.35 | 0.67 |
+| monitor error (%) | 0.14 | 0.32 | 0.08 |
+| extended-hold against normal-hold leakage at 70 C (%) | 0.2 | 15.0 | 1.7 |
+| power, test bus off (uW) | 3.36 | 2.69 | 3.96 |
+| power in power-down, IREF included (nW) | 138 | 111 | 328 |
+| release of power-down to the first settled held sample (us) | 15 | 15 | 15 |
+| PSRR at 1 kHz in through mode, AC (dB) | 89.0 | 87.3 | 86.2 |
+| held samples under a 20 mV square wave at 1.1 MHz on VDD, worst change (mV) | 0.29 | 0.29 | 0.28 |
+| held samples after a 20 mV step of VDD 20 ns to 2 us ahead, worst change (mV) | 0.35 | 0.33 | 0.38 |
+| TRACK pin to the switch gate, both at mid-supply, worst of eight edges (ns) | 0.67 | 1.00 | 0.50 |
 
-The droop (0.039 mV over 12 us) is simulated at fast only and noise (134 uV, of which the buffer's .noise estimate is 130 uV and kT/C 32 uV) at typical only, as the specification sets them. The specification bounds power at typical only. At the fast corner (1.32 V, 70 C) it is 4.003 uW, 2.6 nW over the project's stretch target of 4 uW there, because the bias outputs sit 7.8% above 50 nA at that corner with the bench reference and the pull-up's decoupling switch adds about 0.1 uW.
+The droop (0.024 mV over 12 us) is simulated at fast only and noise (151 uV, of which the buffer's .noise estimate is 148 uV and kT/C 32 uV) at typical only, as the specification sets them. The buffer's estimate was 130 uV before the supply revision, and what raised it was not traced. The specification bounds power at typical only. At the fast corner (1.32 V, 70 C) it is 3.96 uW, within the project's stretch target of 4 uW there.
 
-- The first held sample after power-down is settled at 35 us at typical and slow, within 0.05 mV of the final level, and the sample at 15 us is not. The pull-up's decoupling capacitor is discharged in power-down and is recharged by the WTA's pull-up limiter once the peak reference has woken.
+- The first held sample after power-down, 15 us after the release, is settled at every corner and at references of 70 and 130 nA.
+- The TRACK pin reaches the switch gate about 0.1 ns later than before the supply revision, because CK now also drives the pair well's switch in the buffer, about 100 um away.
 
 - Power in power-down is dominated by the bench reference, which keeps flowing into IREF (120 nW at 1.2 V).
-- The untrimmed offset in through mode over 30 fixed-seed mismatch samples at typical has a mean of -0.40 mV and a standard deviation of 1.95 mV, and spans -4.53 to 3.92 mV.
+- The untrimmed offset in through mode over 30 fixed-seed mismatch samples at typical has a mean of -0.05 mV and a standard deviation of 2.83 mV, and spans -5.16 to 4.35 mV. The standard deviation was 1.95 mV in the sign-off run of 681cbc6, on the netlist before the supply revision.
 - The short benches also ran at the crossings of the ranges (fast and hot at low supply, each transistor corner against the opposite passive corner, slow and hot), where every figure meets its row. doc/crossings.md holds the table and names its run.
 
 ## Supply rejection
 
-The held-sample PSRR above is the specification's figure. An AC run in through mode (TM 11, switch on with its gates at VDD, WTA off, test bus on OUT) from VDD to VOUT into the ADC load gives the buffer's own rejection against frequency (psrr_sweep bench).
+The held-sample PSRR in the performance table is the specification's figure. Three benches of our own measure the rest. The psrr_sweep bench runs AC from VDD to VOUT in through mode (TM 11, switch on with its gates at VDD, WTA off, test bus on OUT) into the ADC load, which gives the buffer's own rejection against frequency. The bounce and supply_step benches run in normal mode with the test bus off and compare held samples with and without a disturbance on VDD, so they are the normal-mode figures beside the sweep.
 
 | PSRR in through mode (dB) | typical | slow | fast |
 |---|---|---|---|
-| 1 kHz | 86.7 | 86.4 | 79.9 |
-| 10 kHz | 63.0 | 62.7 | 64.0 |
-| 100 kHz | 33.0 | 33.2 | 34.8 |
-| 1 MHz | 39.0 | 37.7 | 38.9 |
-| 10 MHz | 27.7 | 26.7 | 28.2 |
-| lowest from 1 kHz to 10 MHz | 27.6 at 282 kHz | 26.7 at 10 MHz | 27.8 at 316 kHz |
+| 1 kHz | 89.0 | 87.3 | 86.2 |
+| 10 kHz | 61.9 | 62.5 | 62.2 |
+| 100 kHz | 38.4 | 42.5 | 34.9 |
+| 1 MHz | 37.8 | 36.7 | 38.3 |
+| lowest from 1 kHz to 10 MHz | 33.8 at 355 kHz | 35.2 at 398 kHz | 31.8 at 282 kHz |
 
-The lowest rejection was 12 to 13 dB near 355 kHz before the pull-up's gate was decoupled. The main path was the bench reference's 1 pF from VDD to IREF, which moves the bias mirror's gate at the buffer's crossover, and through IB2 the pull-up's current. A 4 pF MIM now holds the pull-up's gate to VDD. A switch opens it while the WTA boosts the pull-up and closes it about 1 us after the boost, so the boost still moves the gate alone. What is left near 300 kHz is the same reference path through the tail and the rest of the gate's own path, and at 10 MHz the input pair's wells and the pull-up's drains, which sit on VDD. The project's stretch target of 30 dB over the sweep is not met.
-
-Held samples under supply bounce are measured by the bounce bench, which puts a 20 mV peak-to-peak square wave at 1.10625 MHz with 2 ns edges on VDD and compares eight bounced samples, at eight phases of the wave, with the same channels without it. The worst change is 0.38, 0.37 and 0.44 mV at typical, slow and fast, of which the hold node itself carries 0.19, 0.17 and 0.21 mV. The fast figure misses the project's own bound of 0.4 mV, and the row stands in signoff/pending. VOUT carries a spike of 0.4 to 0.5 mV after each supply edge at fast, through the pull-up's drain junctions on its well, so the figure also depends on where the eight phases fall: the same bench with the wave shifted by a sixteenth of its period gave 0.31, 0.29 and 0.32 mV (run of 477c9cf, extracted, outside the sign-off).
-
-At 1 kHz the held samples reject about 19 dB less than through mode, because the closed switch and the source pin HOLD to VIN in through mode, while the held sample adds two terms of the sampling itself. The charge left on HOLD at the hold edge moves with VDD by about 0.2 mV/V, which alone would give 74 dB, and the floating hold node follows about 0.9% of a supply change during the 6 us before the ADC samples, which alone gives about 69 dB. These two terms come from runs made on the earlier buffer while the bench was written (function runs at 1.18 and 1.22 V, and a 20 mV VDD step 3 us into a hold), which are not part of the sign-off.
+The first drawn IP fell to 12 to 13 dB near 355 kHz. The main path was the bench reference's 1 pF from VDD to IREF, which moved the bias mirror's gate and, through IB2, the pull-up's current. The bias now filters its gate line through four thick-oxide devices onto 1.5 pF (a corner of 36 kHz at typical, 13 kHz at slow and 62 kHz at fast) and holds IREF with 2 pF to VSS, and the pull-up is cascoded with its cascode gate held to VDD. In through mode the input pair's well is tied to VDD. The lowest figure now meets the project's stretch target of 30 dB at every corner.
 
 ![PSRR from VDD to VOUT in through mode](plots/psrr_corners.png)
 
+The supply_step bench steps VDD by 20 mV with 2 ns edges at 20, 50, 100, 200 and 500 ns, 1 and 2 us before the ADC's sampling instant, down in seven cycles and up in seven more, and compares each held sample with a clean one of the same channel history. The worst change is 0.353, 0.331 and 0.385 mV at typical, slow and fast, against the project's bound of 0.4 mV, and falls on steps about 100 ns ahead of the instant, while the buffer is still recovering. The hold node itself moves by at most 0.015 mV, because the input pair's well floats through the hold.
+
+![Change of the held sample after a supply step](plots/supply_step_corners.png)
+
+The bounce bench puts a 20 mV peak-to-peak square wave at 1.103125 MHz with 2 ns edges on VDD and compares sixteen bounced samples, a sixteenth of a period apart in phase, with the same channels without it. The worst change is 0.286, 0.287 and 0.284 mV at typical, slow and fast, of which the hold node carries 0.044, 0.037 and 0.050 mV.
+
+At 1 kHz the held samples reject less than through mode, because the closed switch and the source pin HOLD to VIN in through mode, while the held sample adds two terms of the sampling itself. The charge left on HOLD at the hold edge moves with VDD by about 0.2 mV/V, which alone would give 74 dB, and the floating hold node follows a supply change during the 6 us before the ADC samples. These two terms come from runs made on an earlier buffer while the bench was written (function runs at 1.18 and 1.22 V, and a 20 mV VDD step 3 us into a hold), which are not part of the sign-off.
+
 ## Bias and the reference
 
-The bias mirrors IREF with 15 cascoded units against 7 for each of its four outputs. The ratio of 2.14 centres the outputs on 50 nA between a bare 100 nA reference and the bench reference, whose 100 MOhm shunt adds 5 to 11 nA at the pin's 0.2 to 0.56 V. The outputs therefore assume a reference of 100 nA into a pin at about 0.2 to 0.6 V, and follow its error one for one. The bias block's own sign-off (bias bench, extracted, sign-off run of 681cbc6) loads each output with the buffer's diode units.
+The bias mirrors IREF with 15 cascoded units against 7 for each of its four outputs. The ratio of 2.14 centres the outputs on 50 nA between a bare 100 nA reference and the bench reference, whose 100 MOhm shunt adds 5 to 11 nA at the pin's 0.2 to 0.56 V. The outputs therefore assume a reference of 100 nA into a pin at about 0.2 to 0.6 V, and follow its error one for one. The bias block's own sign-off (bias bench, extracted, the sign-off run of d803393) loads each output with the buffer's diode units.
 
 | outputs (nA) | typical | slow | fast |
 |---|---|---|---|
-| bench reference | 50.8 to 50.9 | 49.3 | 53.9 |
-| bare 100 nA | 47.0 | 46.8 | 48.5 to 48.6 |
-| worst distance from 50 nA (%) | 6.1 | 6.5 | 7.8 |
+| bench reference | 50.8 to 50.9 | 49.2 to 49.3 | 53.9 |
+| bare 100 nA | 46.9 | 46.7 | 48.5 to 48.6 |
+| worst distance from 50 nA (%) | 6.1 | 6.6 | 7.8 |
 
-With the bench reference's source moved to 70 and 130 nA (`make crossings`, run of 681cbc6, extracted), every phase margin and the settling hold at slow and fast. The lowest margin is 48.96 degrees at the FB-wins peak at fast with 70 nA, against 45, and the longest settling 3.58 us at slow with 70 nA. Power at typical is 2.83 uW at 70 nA and 4.21 uW at 130 nA, against 4 uW. Taking power as linear in the reference, the rows hold for a reference of 70 nA to about 120 nA.
+The output gates do not take the diode directly. The diode's level reaches them through four thick-oxide devices onto 1.5 pF, whose gates sit on a copy of VDD low-passed near 1 MHz. The filter's corner is 36 kHz at typical, 13 kHz at slow and 62 kHz at fast. In power-down the cascode line is grounded, which cuts every output, and the gate line is shorted to the diode, and the short stays on for about 20 us after each release, so the filter never has to charge the line from zero. IREF carries 2 pF to VSS, which absorbs the reference's kick at a supply step before the cascode line can carry it to the mirror's drains. The stack stays on in power-down, so that capacitor stays charged. The bias bench also sweeps VDD from 1 kHz to 10 MHz with the bench reference and prints each output's change.
+
+| output change per volt of VDD (nA/V) | typical | slow | fast |
+|---|---|---|---|
+| IBT at 1 MHz | 60.5 | 67.1 | 61.1 |
+| IB2 at 1 MHz | 30.4 | 34.1 | 37.3 |
+| IBW at 1 MHz | 36.6 | 40.7 | 41.9 |
+| IBPK at 1 MHz | 39.0 | 43.4 | 43.7 |
+| worst output from 1 kHz to 10 MHz, at 10 MHz | 325.8 | 335.5 | 303.8 |
+
+With the bench reference's source moved to 70 and 130 nA (`make crossings`, run of d803393, extracted), every phase margin, the settling and the wake hold at slow and fast, and the wake also at typical. The lowest margin is 47.42 degrees at the FB-wins peak at fast with 70 nA, against 45, the longest settling 2.98 us at fast with 70 nA, and the wake 15 us in every case. Power at typical is 2.64 uW at 70 nA and 4.07 uW at 130 nA, against 4 uW. Taking power as linear in the reference, the rows hold for a reference of 70 nA to about 125 nA.
 
 ## Model
 
@@ -131,23 +146,23 @@ nonslew/model.py is a numpy model of the track-and-hold, one cycle at a time. Th
 
 | parameter | typical | slow | fast |
 |---|---|---|---|
-| tracking time constant at 0.3 V (ns) | 100.3 | 113.6 | 90.3 |
-| pedestal at 0.3 V (uV) | -188 | -145 | -233 |
-| droop rate at 0.3 V (uV/us) | 0.52 | 0.16 | 1.36 |
-| buffer offset at 0.3 V (uV) | -97 | -36 | 52 |
-| buffer gain | 0.99899 | 0.99909 | 0.99776 |
-| buffer square term (1/V) | 6.4e-4 | 5.7e-4 | 7.4e-4 |
-| buffer cube term (1/V2) | -4.9e-4 | -0.5e-4 | -24.4e-4 |
-| share of the ADC's sample difference that lands on VOUT | 0.88 | 0.86 | 0.87 |
-| slew rate after the kick, rising / falling (V/us) | 1.73 / 13.8 | 1.35 / 12.5 | 2.31 / 13.2 |
+| tracking time constant at 0.3 V (ns) | 100.5 | 113.7 | 90.4 |
+| pedestal at 0.3 V (uV) | -150 | -124 | -169 |
+| droop rate at 0.3 V (uV/us) | 0.50 | 0.16 | 0.12 |
+| buffer offset at 0.3 V (uV) | -137 | -73 | -44 |
+| buffer gain | 0.99902 | 0.99911 | 0.99774 |
+| buffer square term (1/V) | 6.4e-4 | 5.7e-4 | 7.9e-4 |
+| buffer cube term (1/V2) | -4.6e-4 | -0.1e-4 | -24.4e-4 |
+| share of the ADC's sample difference that lands on VOUT | 0.90 | 0.88 | 0.90 |
+| slew rate after the kick, rising / falling (V/us) | 1.71 / 14.3 | 1.27 / 12.9 | 2.33 / 13.7 |
 | WTA dead zone, each way (mV) | 37.5 | 33.5 | 61.4 |
-| unity-gain frequency (kHz) | 394 | 381 | 395 |
-| buffer noise at VOUT (uV rms) | 130 | 124 | 143 |
+| unity-gain frequency (kHz) | 396 | 382 | 397 |
+| buffer noise at VOUT (uV rms) | 148 | 138 | 163 |
 | hold capacitance from the core's input admittance (pF) | 4.30 | 4.72 | 3.88 |
-| model SFDR, noise off (dB) | 83.9 | 84.1 | 84.3 |
-| model SNDR over 4096 samples (dB) | 60.6 | 61.0 | 59.7 |
+| model SFDR, noise off (dB) | 83.8 | 83.9 | 83.6 |
+| model SNDR over 4096 samples (dB) | 59.5 | 60.1 | 58.6 |
 
-The parameters come from the modelfit bench on commit a103e27 (`signoff sim signoff/nonslew.toml modelfit`, every block extracted), after the model's through-mode deck was set to hold the WTA off (see doc/failures.md). In the sign-off run of 681cbc6 that deck still had the WTA on, which gave the same figures at typical and fast but a false operating point at slow. The falling slew rate is mostly the second stage pulled down through Cc by the kick, rather than the WTA's boost. At typical the model bench also simulates the transistors on the SFDR bench's record (`signoff sim signoff/nonslew.toml model` on a103e27, every block extracted). Their SFDR is 83.4 dB against the model's 83.9 dB, an error of 0.50 dB (0.48 dB in the sign-off run of 681cbc6). Both spectra are set by the second harmonic (-83.4 dB on the transistors, -83.9 dB in the model), which comes from the buffer's square term. The third harmonic is -103 dB on the transistors and -106 dB in the model, and the transistors have bins 20 to 30 at -105 to -108 dB that the model lacks. The model's SNDR over 4096 samples (60.6 dB at typical) is set by its noise alone.
+The parameters come from the modelfit bench in the sign-off run of d803393 (every block extracted). The falling slew rate is mostly the second stage pulled down through Cc by the kick, rather than the WTA's boost. At typical the model bench also simulates the transistors on the SFDR bench's record. Their SFDR is 83.3 dB against the model's 83.8 dB, an error of 0.47 dB. The model's SNDR over 4096 samples (59.5 dB at typical) is set by its noise alone.
 
 ![Held-sample spectra of the transistors and the model](plots/spectrum_typical.png)
 
@@ -157,21 +172,21 @@ nonslew_ctrl goes through the kit's stock OpenROAD flow (`make flow`, flow/run.p
 
 ## Layout
 
-Every analog block is drawn by its own gdstk script in layout/ from the kit's PCells, and each passes the kit's KLayout DRC deck, LVS by Magic and netgen, and the project's own LU.b and wide-line measurements in its own sign-off (sign-off run of 681cbc6).
+Every analog block is drawn by its own gdstk script in layout/ from the kit's PCells, and each passes the kit's KLayout DRC deck, LVS by Magic and netgen, and the project's own LU.b and wide-line measurements in its own sign-off (the sign-off run of d803393).
 
 | cell | size (um) | drawn area (um2) | devices and ports matched | wiring (fF) |
 |---|---|---|---|---|
-| nonslew_core | 262.1 x 83.0 | 21,754 | 213 and 17 | 728 |
-| nonslew_bias | 68.0 x 22.5 | 1,528 | 93 and 8 | 220 |
+| nonslew_core | 206.6 x 86.7 | 17,905 | 217 and 17 | 696 |
+| nonslew_bias | 79.7 x 42.3 | 3,366 | 103 and 8 | 305 |
 | nonslew_testmux | 12.2 x 12.8 | 156 | 12 and 7 | 16 |
 
 ![The core as drawn](plots/core_layout.png)
 
-The core's size includes its supply rails. The switch sits at the left, the 4 pF hold capacitor in the middle and the buffer at the right, with the Miller capacitor and the pull-up's 4 pF decoupling capacitor beyond it. HOLD leaves the switch and reaches the buffer's input under the hold capacitor's grounded bottom plate. In an earlier extraction of the same switch and hold capacitor (commit 823b804) its coupling to any net of the switch's clock chain was below 3 aF. The input pair is interdigitated (ABBAABBAAB) between dummies, the ten tail units and the monitor unit share one row with the monitor unit sixth, and the mirror load and the twelve second-stage units share one row at one orientation.
+The core's size includes its supply rails. The switch sits at the left, the 4 pF hold capacitor in the middle and the buffer at the right, with the Miller capacitor at its top right and the pair well's 1 pF over its second-stage row. CK leaves the switch downwards, runs on Metal4 between the cells and the VSS rail, under the hold capacitor's grounded plate, and enters the buffer at its bottom edge, where the pair well's switch sits in the control row, far from HOLD, IB2 and the input pair. IB2 runs between IBT and VDDT and over VDD wells, because its capacitance to quiet nets made the pull-up lag a supply step. HOLD leaves the switch and reaches the buffer's input under the hold capacitor's grounded bottom plate. In an earlier extraction of the same switch and hold capacitor (commit 823b804) its coupling to any net of the switch's clock chain was below 3 aF. The input pair is interdigitated (ABBAABBAAB) between dummies, the ten tail units and the monitor unit share one row with the monitor unit sixth, and the mirror load and the twelve second-stage units share one row at one orientation.
 
 ![The bias as drawn](plots/bias_layout.png)
 
-The bias keeps its 15 diode units and the four outputs' 7 units each in one row at one orientation, turned so that each 10 um channel runs across the row, interleaved so that every group's centroid falls on the middle place (WDTSDKSDTWDKDKSDWTDWSDKTDKTDWSDTDWKDSKDSTDW, with D the diode and T, S, W, K the IBT, IB2, IBW and IBPK units), with a dummy at each end. The cascodes follow in their own row above, in the same order, and the power-down switches sit past the right-hand dummy. Every port is on the top edge, the four outputs together in the middle.
+The bias keeps its 15 diode units and the four outputs' 7 units each in one row at one orientation, turned so that each 10 um channel runs across the row, interleaved so that every group's centroid falls on the middle place (WDTSDKSDTWDKDKSDWTDWSDKTDKTDWSDTDWKDSKDSTDW, with D the diode and T, S, W, K the IBT, IB2, IBW and IBPK units), with a dummy at each end. The cascodes follow in their own row above, in the same order, and the filter, its feed and the power-down switches sit past the right-hand dummy. The filter capacitor covers the mirror with GATE on its bottom plate, and the 2 pF on IREF lies below the mirror. Every port is on the top edge, the four outputs together in the middle.
 
 ![The test mux as drawn](plots/testmux_layout.png)
 
@@ -193,4 +208,4 @@ Loop gain at the OUT-FB joint into the ADC load at typical (extracted blocks, `m
 
 VOUT against V(HOLD) plus its final offset after each 0.4 V step of the settle bench, at the three corners (extracted blocks, `make plots`).
 
-Every plot on this page is generated by `make plots` through nonslew/plot.py and layout/plot.py from fresh `signoff sim` runs of the benches named in its caption. The committed plots were drawn from `signoff sim` runs of those benches on the circuit of commit a103e27 (the circuit of 681cbc6 with the model bench's change), with the plot commands of the Makefile.
+Every plot on this page can be renewed by `make plots` through nonslew/plot.py and layout/plot.py from fresh `signoff sim` runs of the benches named in its caption. The committed curves were drawn by the same plot commands from the run folders of the sign-off run of d803393, and the layouts from the GDS of that commit.

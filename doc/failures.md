@@ -25,7 +25,7 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 
 ## Supply rejection
 
-Through-mode PSRR fell to 12 to 13 dB near 355 kHz, and a 20 mV square wave at 1.1 MHz on VDD moved held samples by up to 1.65 mV at slow (schematic). Each attempt below was run on the schematic with the psrr_sweep or bounce bench unless it says that the blocks were extracted.
+Through-mode PSRR fell to 12 to 13 dB near 355 kHz, and a 20 mV square wave at 1.1 MHz on VDD moved held samples by up to 1.65 mV at slow (schematic). Each attempt below was run on the schematic with the psrr_sweep or bounce bench unless it says that the blocks were extracted. The repair that these attempts led to, a switched 4 pF capacitor on the pull-up's gate, was later taken out again by the supply revision in the next section.
 
 - **Ideal decoupling of IB2 alone** gave a 37 dB minimum near 400 kHz and 29 dB at 10 MHz, so IB2 carries most of the mid-band path. Ideal decoupling of the tail bias IBT made things worse, because the tail's modulation partly cancels the pull-up's.
 - **A capacitor from IREF to VSS (3 and 10 pF)** gave only 21 to 28 dB, because the pull-up's own gate path remained, and it would sit outside the buffer. Rejected.
@@ -36,8 +36,82 @@ Through-mode PSRR fell to 12 to 13 dB near 355 kHz, and a 20 mV square wave at 1
 - **No operating point at slow in the stability bench** with the WTA forced, because the capacitor node had no DC path while a boost was held. A PMOS leaker did not help, and an NMOS leaker with its gate on VDD did.
 - **That leaker drained the capacitor in every real boost** (6 to 11 mV in the design review's decks, about 70 nA for 0.5 us), which left a tail near 3 us. On the extracted blocks the settle bench read 2.83 us with 0.146 mV left at 6 us at fs, 1.32 V, 27 C with wcs passives. The leaker is now a diode from the capacitor node, and the same case gives 1.94 us with 0.0035 mV left.
 - **A capacitor on the bias mirror's diode node to VSS** (0.6 and 3.8 pF, schematic) moved the trough near 300 kHz up to 10 MHz and raised the 1 MHz figure by about 1.5 dB, but the bounce figure at fast rose from 0.356 to 0.408 mV with 0.6 pF. Not kept.
-- **Bounce still at the limit.** With the switched capacitor and the diode leaker the bounce bench gives 0.381, 0.368 and 0.435 mV at typical, slow and fast on the extracted blocks (run of 477c9cf), against 0.394 mV at fast with the earlier leaker. About 0.2 mV of it is the hold node, whose input pair follows its VDD wells, and the rest is VOUT's spike of 0.4 to 0.5 mV after each supply edge through the pull-up's drain junctions on its VDD well. Moving the pair's wells off VDD would reopen the headroom problem of the first buffer, so the row stands in the pending list.
-- **Wake after power-down went from 15 to 35 us** at typical and slow on the extracted core, because the capacitor is discharged in power-down and the limiter that recharges it waits for PEAKREF, which itself takes about 10 us to wake. The startup row (40 us) is met.
+- **Bounce still at the limit.** With the switched capacitor and the diode leaker the bounce bench gives 0.381, 0.368 and 0.435 mV at typical, slow and fast on the extracted blocks (run of 477c9cf), against 0.394 mV at fast with the earlier leaker. About 0.2 mV of it is the hold node, whose input pair follows its VDD wells, and the rest is VOUT's spike of 0.4 to 0.5 mV after each supply edge through the pull-up's drain junctions on its VDD well. Moving the pair's wells off VDD would have reopened the headroom problem of the first buffer, so the row stood in the pending list until the supply revision gave the pair a well of its own that sits at VDD's DC level.
+- **Wake after power-down went from 15 to 35 us** at typical and slow on the extracted core, because the capacitor is discharged in power-down and the limiter that recharges it waits for PEAKREF, which itself takes about 10 us to wake. The startup row (40 us) was met. The revision took the capacitor out, and the wake is 15 us again.
+
+## Supply revision
+
+The review of the supply repair found that a 20 mV step of VDD shortly before the ADC's sampling instant moved the held sample by up to 0.72 mV on the extracted blocks, while the bounce bench's eight phases stepped over it. The supply-step bench now steps VDD by 20 mV at 20 ns to 2 us before the sampling instant in both directions, and holds the worst change to 0.4 mV. Before the circuit was changed, the response was split into device groups by moving each group's supply terminals onto a quiet copy of VDD (`make attribution`, nonslew/attribution.py). A group's share is the whole response less the response with that group quiet. Splitting a mirror puts the step between its gate and its source, so only whole mirrors mean anything, and the shares do not add up.
+
+Change of the ADC's sample and of the hold node in mV after a falling 20 mV step, at each delay in ns, schematic at typical with 0.5 V in, on the circuit of 8afa1d0 before the revision (the attribution script of fe4d2c5 in a checkout of 8afa1d0, with the switched decoupling's devices added to the pull-up's group):
+
+| group | node | 20 | 50 | 100 | 200 | 500 | 1000 | 2000 |
+|---|---|---|---|---|---|---|---|---|
+| whole circuit | sample | -0.751 | -0.521 | -0.346 | -0.302 | -0.498 | -0.502 | -0.222 |
+| pull-up with its switched decoupling | sample | -0.376 | -0.288 | -0.205 | -0.130 | -0.046 | -0.002 | 0.009 |
+| input pair's wells on VDD | sample | -0.212 | -0.114 | -0.047 | -0.036 | -0.109 | -0.161 | -0.179 |
+| monitor unit | sample | -0.068 | -0.132 | -0.131 | -0.055 | 0.012 | 0.009 | -0.000 |
+| tail-bias diodes | sample | -0.108 | -0.101 | -0.063 | 0.003 | 0.024 | 0.006 | 0.001 |
+| pull-up's drain junctions | sample | -0.101 | -0.054 | -0.013 | 0.010 | 0.008 | 0.002 | 0.000 |
+| tail units on VDDT | sample | -0.118 | -0.085 | 0.011 | 0.182 | 0.333 | 0.300 | 0.413 |
+| bench reference | sample | -0.003 | -0.011 | -0.049 | -0.156 | -0.369 | -0.343 | -0.053 |
+| test mux | sample | -0.012 | -0.005 | -0.001 | 0.001 | 0.001 | 0.000 | 0.000 |
+| switch | sample | -0.004 | -0.002 | -0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| whole circuit | hold | -0.190 | -0.186 | -0.187 | -0.196 | -0.208 | -0.202 | -0.189 |
+| input pair's wells on VDD | hold | -0.181 | -0.180 | -0.179 | -0.179 | -0.180 | -0.180 | -0.180 |
+
+The hold node followed the input pair's VDD wells through their gate-to-well capacitance, the pull-up and its decoupling carried the first 200 ns, and the bench reference the rest through the bias. The revision answered each group:
+
+- **Input pair's wells.** The pair sits in a well of its own, PWELL, which a switch on CK ties to VDD while the sampling switch tracks and which floats on 1 pF through the hold. The well first had a resistive hold to VDD (below), with which the hold node's whole change at 2 us fell from 0.19 to 0.06 mV (schematic, a28612f).
+- **Pull-up.** The switched decoupling (14 devices and a 4 pF MIM) is gone. The pull-up is cascoded, and the cascode's gate is held to VDD by a MOS capacitor, so the pull-up keeps its VSD through a step and only the cascode's 8 um of drain sits on OUT.
+- **Monitor unit.** The monitor's cascode has its gate on OUT and its channel at VDD outside TM 01, so it was made small.
+- **Bench reference.** The bias's gate line is filtered through four thick-oxide devices onto a MIM, with a bypass in power-down and for about 20 us after each release.
+
+On the schematic the circuit of 9d19cfd, whose well was still held through 2.8 MOhm, gives (`make attribution`):
+
+| group | node | 20 | 50 | 100 | 200 | 500 | 1000 | 2000 |
+|---|---|---|---|---|---|---|---|---|
+| whole circuit | sample | -0.101 | -0.094 | -0.100 | -0.116 | -0.168 | -0.180 | -0.121 |
+| pull-up units and their diode | sample | -0.659 | -0.915 | -0.992 | -0.703 | 0.015 | 0.158 | 0.028 |
+| pull-up cascode, its diode and MOS capacitor | sample | 0.594 | 0.851 | 0.952 | 0.708 | 0.018 | -0.132 | -0.021 |
+| monitor unit | sample | -0.004 | -0.020 | -0.040 | -0.041 | -0.013 | -0.001 | -0.001 |
+| pair well's chain to VDD | sample | -0.000 | -0.001 | -0.002 | -0.003 | -0.006 | -0.018 | -0.043 |
+| every device on the core's VDD | sample | -0.060 | -0.090 | -0.167 | -0.289 | -0.434 | -0.456 | -0.508 |
+| tail units on VDDT | sample | -0.027 | 0.018 | 0.088 | 0.201 | 0.369 | 0.423 | 0.466 |
+| bench reference | sample | -0.004 | -0.014 | -0.026 | -0.044 | -0.085 | -0.114 | -0.080 |
+| bias and reference | sample | -0.004 | -0.014 | -0.030 | -0.065 | -0.161 | -0.178 | -0.081 |
+| test mux | sample | -0.010 | -0.005 | -0.001 | 0.001 | 0.001 | 0.000 | 0.000 |
+| whole circuit | hold | -0.008 | -0.005 | -0.006 | -0.009 | -0.018 | -0.033 | -0.058 |
+| pair well's chain to VDD | hold | -0.000 | -0.001 | -0.002 | -0.005 | -0.014 | -0.028 | -0.052 |
+| tail units on VDDT | hold | -0.012 | -0.015 | -0.022 | -0.032 | -0.053 | -0.065 | -0.069 |
+
+The pull-up and its cascode now cancel to within 0.07 mV. The shares of the core's VDD and the tail's VDDT are large and of opposite sign because quieting either one puts the step between the tail units' gates, biased from VDD, and their sources on VDDT. The hold node follows the filtered well slowly, by 0.05 mV at 2 us.
+
+Four attempts took the row from 0.75 mV to within its bound on the extracted blocks, and the pair well's final fix (below) kept it there:
+
+- **Revised buffer and filtered bias (e9c841d).** The schematic met the row (0.304 mV at typical), but the extracted blocks gave 0.747 mV at typical, with a hump 50 to 200 ns after the step that the schematic lacked.
+- **Pair well held to VDD (a28612f).** No change of the step figure (0.767 mV at typical, extracted), but it fixed the droop (below).
+- **IB2 wired over VDD wells.** The hump came from the wiring of the pull-up's gate line IB2. Its capacitance to nets that stay still in a step (the substrate, PD, the WTA's tracks) made IB2 lag VDD, and the 30 pull-up units then changed their current until the loop caught up. With every such capacitor of IB2 taken off in a what-if of the extracted netlist at typical, the response matched the schematic. The IB2 riser now runs between IBT and VDDT, PD moved to the edge, a VDD well lies under IB2's riser and gate track, and the pull-up's boost switch leads the bias row, so IB2 has no track along the WTA rows. IB2's capacitance to the substrate fell from 11.4 to 4.2 fF and to PD from 4.4 to 0.1 fF (core extractions before and after). The step figure became 0.410, 0.380 and 0.540 mV at typical, slow and fast (extracted).
+- **Reference capacitor (dbfc631).** At fast the rest came from the bench reference (-0.43 mV at 500 ns, extracted). Its 1 pF to VDD kicks IREF at each step, and the cascode line, which sits at IREF's level, carried the kick to every output's mirror drain within about 1 us, past the gate line's filter. 2 pF from IREF to VSS, drawn below the bias mirror, absorbs the kick, and the step figure is 0.325, 0.309 and 0.358 mV at typical, slow and fast, and the bounce figure 0.253, 0.252 and 0.255 mV (extracted, runs of dbfc631).
+
+Shares of the extracted response at typical before the IB2 wiring was changed (fe4d2c5), in mV at each delay in ns:
+
+| what-if on the extracted netlist | 20 | 50 | 100 | 200 | 500 | 1000 | 2000 |
+|---|---|---|---|---|---|---|---|
+| whole response, extracted | -0.348 | -0.590 | -0.725 | -0.631 | -0.254 | -0.124 | -0.041 |
+| whole response, schematic | -0.113 | -0.121 | -0.149 | -0.195 | -0.285 | -0.256 | -0.061 |
+| extracted, IB2's capacitors to non-supply nets removed | -0.137 | -0.153 | -0.166 | -0.196 | -0.271 | -0.238 | -0.063 |
+| extracted, only IB2 to VSS and to PD removed | -0.240 | -0.345 | -0.401 | -0.368 | -0.259 | -0.195 | -0.056 |
+
+Two more failures met in the revision, both in the pair's well:
+
+- **Droop of 0.32 mV from a floating well.** With the pair's well held only by the diode XWELL, the well sat 0.1 to 0.2 V below VDD and drifted through the hold, which gave 0.320 mV of droop at fast (droop bench, schematic) and 0.286 mV on the extracted blocks. The resistive hold to VDD brought it to 0.069 mV on the schematic and 0.051 mV extracted.
+- **Kicks relaxing through the well's resistor.** The CI run of 9d19cfd failed the exthold row: the extended-hold droop differed from the normal hold's slope by 72.7 to 102.4% at 70 C against 30%. Most likely the ADC's kick, which moves FB by up to 0.35 V, reached the well through the FB side's gate-to-well capacitance, and the well's resistor let part of that charge through. The well then relaxed with its 6 us time constant through the normal hold's window, 8 to 12 us after the edge, which read as leakage (-1.49 uV/us against 0.036 uV/us over the extended hold at typical). Three more cuts were run on the extracted blocks:
+  - 0.7 MOhm and 1 pF (0.7 us): the exthold mismatch was 10.1, 36.9 and 1.3% at typical, slow and fast, and the supply step reached 0.405 mV at fast, because the well now followed steps more than about 0.3 us ahead.
+  - No resistor, a 0.5 x 0.5 um switch on CK that ties the well to VDD in track, the diode from VDD kept, and 1 pF: the supply step met (0.392 mV at fast), but the exthold mismatch was 35.6% at fast. From the hold node's slope, the floating well drifted by about 180 uV/us at ff 70 C, and the switch's and the diode's leakage slowed that drift over the extended hold.
+  - The same with 3.5 pF: 98.4% at slow, where the true leakage is smallest, and 0.408 mV of supply step at fast.
+
+  The well now has no diode, a 0.3 x 5 um switch and 1 pF over the second-stage row. The exthold mismatch is 0.2, 15.0 and 1.7%, the supply step 0.353, 0.331 and 0.385 mV and the droop at fast 0.024 mV (extracted, runs of d803393).
 
 ## Layout
 
