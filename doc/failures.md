@@ -43,7 +43,7 @@ Through-mode PSRR fell to 12 to 13 dB near 355 kHz, and a 20 mV square wave at 1
 
 The review of the supply repair found that a 20 mV step of VDD shortly before the ADC's sampling instant moved the held sample by up to 0.72 mV on the extracted blocks, while the bounce bench's eight phases stepped over it. The supply-step bench now steps VDD by 20 mV at 20 ns to 2 us before the sampling instant in both directions, and holds the worst change to 0.4 mV. Before the circuit was changed, the response was split into device groups by moving each group's supply terminals onto a quiet copy of VDD (`make attribution`, nonslew/attribution.py). A group's share is the whole response less the response with that group quiet. Splitting a mirror puts the step between its gate and its source, so only whole mirrors mean anything, and the shares do not add up.
 
-Change of the ADC's sample and of the hold node in mV after a falling 20 mV step, at each delay in ns, schematic at typical with 0.5 V in, on the circuit of 8afa1d0 before the revision (the attribution script of fe4d2c5 in a checkout of 8afa1d0, with the switched decoupling's devices added to the pull-up's group):
+Change of the ADC's sample and of the hold node in mV after a falling 20 mV step, at each delay in ns, schematic at typical with 0.5 V in, on the circuit of 8afa1d0 before the revision (the attribution script of fe4d2c5 in a checkout of 8afa1d0, with the switched decoupling's devices added to the pull-up's group, and the monitor cascode's row from a second run of the same checkout, whose whole response was the same):
 
 | group | node | 20 | 50 | 100 | 200 | 500 | 1000 | 2000 |
 |---|---|---|---|---|---|---|---|---|
@@ -51,6 +51,7 @@ Change of the ADC's sample and of the hold node in mV after a falling 20 mV step
 | pull-up with its switched decoupling | sample | -0.376 | -0.288 | -0.205 | -0.130 | -0.046 | -0.002 | 0.009 |
 | input pair's wells on VDD | sample | -0.212 | -0.114 | -0.047 | -0.036 | -0.109 | -0.161 | -0.179 |
 | monitor unit | sample | -0.068 | -0.132 | -0.131 | -0.055 | 0.012 | 0.009 | -0.000 |
+| monitor cascode, gate on OUT, well on VDD | sample | -0.038 | -0.010 | 0.006 | 0.006 | 0.000 | -0.001 | -0.001 |
 | tail-bias diodes | sample | -0.108 | -0.101 | -0.063 | 0.003 | 0.024 | 0.006 | 0.001 |
 | pull-up's drain junctions | sample | -0.101 | -0.054 | -0.013 | 0.010 | 0.008 | 0.002 | 0.000 |
 | tail units on VDDT | sample | -0.118 | -0.085 | 0.011 | 0.182 | 0.333 | 0.300 | 0.413 |
