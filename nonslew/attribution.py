@@ -94,22 +94,36 @@ def quiet_cells(cells, group):
     if group not in DEVICE_GROUPS:
         return cells
     cell, pattern, terminals = DEVICE_GROUPS[group]
+
+    def change(words):
+        moved = [terminal for terminal in terminals if words[1 + terminal].upper() in ("VDD", "VDDT")]
+        if not re.fullmatch(pattern, words[0], re.IGNORECASE) or not moved:
+            return None
+        for terminal in moved:
+            words[1 + terminal] = "VDDQ"
+        return " ".join(words)
+
+    return changed(cells, cell, change, group)
+
+
+def changed(cells, cell, change, group=None):
+    """cells with change applied to every element line inside cell. change takes the line's words and
+    returns the new line or None. A group that changes no line stops the run."""
     lines = cells.splitlines()
     inside = False
-    moved = 0
+    count = 0
     for index, line in enumerate(lines):
         words = line.split()
         if words[:2] == [".subckt", cell]:
             inside = True
         elif words[:1] == [".ends"]:
             inside = False
-        elif inside and words and re.fullmatch(pattern, words[0], re.IGNORECASE):
-            for terminal in terminals:
-                if words[1 + terminal].upper() in ("VDD", "VDDT"):
-                    words[1 + terminal] = "VDDQ"
-                    moved += 1
-            lines[index] = " ".join(words)
-    if not moved:
+        elif inside and words:
+            new = change(words)
+            if new is not None:
+                lines[index] = new
+                count += 1
+    if group and not count:
         raise SystemExit(f"attribution: group {group} moved no terminal")
     return "\n".join(lines) + "\n"
 
@@ -121,34 +135,23 @@ def quiet_parasitics(cells, group):
     With END on a signal net (IB2) the group takes those capacitors off that net instead."""
     kind, cell, supply, pattern, *rest = group.split(":")
     letters = rest[0] if rest else "dgsb"
-    lines = cells.splitlines()
-    inside = False
-    moved = 0
-    for index, line in enumerate(lines):
-        words = line.split()
-        if words[:2] == [".subckt", cell]:
-            inside = True
-        elif words[:1] == [".ends"]:
-            inside = False
-        elif inside and kind == "cap" and words and words[0].upper().startswith("C"):
+
+    def change(words):
+        if kind == "cap" and words[0].upper().startswith("C"):
             for end, other in ((1, 2), (2, 1)):
                 if (re.fullmatch(supply, words[end], re.IGNORECASE)
                         and re.fullmatch(pattern, words[other], re.IGNORECASE)):
                     words[end] = "VDDQ"
-                    moved += 1
-                    break
-            lines[index] = " ".join(words)
-        elif (inside and kind == "mos" and len(words) > 5 and "mos" in words[5]
-              and re.fullmatch(pattern, words[2], re.IGNORECASE)):
-            for letter in letters:
-                position = 1 + "dgsb".index(letter)
-                if re.fullmatch(supply, words[position], re.IGNORECASE):
-                    words[position] = "VDDQ"
-                    moved += 1
-            lines[index] = " ".join(words)
-    if not moved:
-        raise SystemExit(f"attribution: group {group} moved no terminal")
-    return "\n".join(lines) + "\n"
+                    return " ".join(words)
+        if kind == "mos" and len(words) > 5 and "mos" in words[5] and re.fullmatch(pattern, words[2], re.IGNORECASE):
+            positions = [1 + "dgsb".index(letter) for letter in letters]
+            moved = [position for position in positions if re.fullmatch(supply, words[position], re.IGNORECASE)]
+            for position in moved:
+                words[position] = "VDDQ"
+            return " ".join(words) if moved else None
+        return None
+
+    return changed(cells, cell, change, group)
 
 
 def applies(cells, group):
@@ -180,19 +183,14 @@ def added(cells, cell, line):
 
 
 def small_junctions(cells, cell, pattern):
-    lines = cells.splitlines()
-    inside = False
-    for index, line in enumerate(lines):
-        words = line.split()
-        if words[:2] == [".subckt", cell]:
-            inside = True
-        elif words[:1] == [".ends"]:
-            inside = False
-        elif inside and words and re.fullmatch(pattern, words[0], re.IGNORECASE):
-            width = float(re.search(r"w=([0-9.]+)u", line).group(1)) * 1e-6
-            source = f" as={width * 0.34e-6:.4g} ps={2 * (width + 0.34e-6):.4g}"
-            lines[index] = line + source + " ad=1e-16 pd=1e-9"
-    return "\n".join(lines) + "\n"
+    def change(words):
+        if not re.fullmatch(pattern, words[0], re.IGNORECASE):
+            return None
+        line = " ".join(words)
+        width = float(re.search(r"w=([0-9.]+)u", line).group(1)) * 1e-6
+        return line + f" as={width * 0.34e-6:.4g} ps={2 * (width + 0.34e-6):.4g}" + " ad=1e-16 pd=1e-9"
+
+    return changed(cells, cell, change)
 
 
 def deck(header, group, step, probes=(), channel=0.3):
