@@ -45,7 +45,7 @@ XMIB15 DIODE DIODE VSS VSS sg13_lv_nmos w=0.4u l=10u
 * the cascode line, which sits at IREF's level, carried it to every output's mirror
 * drain within about 1 us. The stack keeps the pin charged in power-down, so the
 * capacitor costs no wake time there.
-XCREF VSS IREF cap_cmim w=75.5u l=17.5u $ 2 pF under the mirror, IREF on the bottom plate
+XCREF VSS IREF cap_cmim w=75.5u l=17.5u $ 2 pF drawn below the mirror, IREF on the bottom plate
 
 * POWER-DOWN
 * Power-down grounds the cascode line, which cuts every output, and leaves the gate
