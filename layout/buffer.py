@@ -18,7 +18,7 @@ UNITS = {
     "buf_cascode_cap": ("pmos", 5, 5, 1),
     "buf_monitor": ("pmos", 0.5, 0.5, 1),
     "buf_cascode_diode": ("pmos", 0.3, 10, 1),
-    "buf_well": ("pmos", 1, 1, 1),
+    "buf_pair_end": ("pmos", 1, 1, 1),
     "buf_well_switch": ("pmos", 0.3, 5, 1),
     "buf_wta_five": ("pmos", 5, 2, 5),
     "buf_wta_four": ("pmos", 4, 2, 4),
@@ -71,7 +71,7 @@ def draw(labels=True):
     # The dummies have every terminal on PWELL, so LVS drops them.
     pair = Row(block, pair_y, 4, strips=["TAIL", "STAGE1", "MIRROR", "MONITOR IMON"],
                gates=["INP", "FB", "OUT"], rail=("ntap1", "PWELL"), x=14.88)
-    pair.device("buf_well", ["PWELL", "PWELL"], tie=[1])
+    pair.device("buf_pair_end", ["PWELL", "PWELL"], tie=[1])     # keeps the place of the former well diode
     pair.device("buf_pair", ["PWELL", "PWELL"], tie=[0])
     for side in "ABBAABBAAB":
         if side == "A":
@@ -225,7 +225,7 @@ def draw(labels=True):
     # Its VSS bottom plate lands on the second stage's tap strip, and its PWELL top plate leaves
     # downwards through a TopMetal1 strap to a Metal5 island on the PWELL riser. Under the plate only
     # tracks and risers of the amplifier lie, which gain a few fF to VSS.
-    cw_x, cw_y = 15.4, cc_y + 31.6 - 36.5
+    cw_x, cw_y = 15.4, gate_track + 2.17     # the bottom plate 1.57 um above IB2's gate track
     block.place("buf_cw", cw_x, cw_y)
     block.via(39.0, second.rail_y, 1, 5)
     island_y = cw_y - 0.6 - 0.7 - 0.7
@@ -269,8 +269,8 @@ def draw(labels=True):
     block.riser("IB2", 29.0 + strip_x(0.5, 0), [bias.strip("IB2"), pullup.gate("IB2")])
 
     # PAIR WELL SWITCH
-    # CK enters at the bottom edge and stays below the WTA rows. PWELL rises to the pair's tap strip
-    # onto the via stack of XCW's island.
+    # CK enters at the bottom edge and stays below the WTA rows. PWELL rises from the switch to the
+    # pair's tap strip and picks up XCW's island on the way.
     block.riser("CK", 31.5, [limiter.gate("CK"), control.gate("CK"), (bottom, 2)])
     block.riser("CKB", 30.5, [limiter.strip("CKB"), control.strip("CKB"), control.gate("CKB")])
     block.riser("PWELL", 54.5, [control.strip("PWELL"), (island_y, 3), pair.rail()])
