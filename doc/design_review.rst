@@ -275,7 +275,7 @@ The review of the supply repair (Q1 to Q8) found that a supply step shortly befo
      - The row's text states the mode, and the datasheet gives the held-sample figures (psrr, bounce, supply_step), which run in normal mode, beside the sweep.
      - psrr_sweep bench (row psrr_through_wideband), datasheet
    * - V1
-     - With the input pair in a well of its own held only by the diode XWELL, the well floated 0.1 to 0.2 V below VDD and drifted through the hold, which put 0.320 mV of droop on the held node at fast (droop bench, schematic) against 0.2 mV.
+     - With the input pair in a well of its own held only by the diode XWELL, the well floated 0.1 to 0.2 V below VDD and drifted through the hold, which put 0.320 mV of droop on the held node at fast (droop bench, schematic of e9c841d) against 0.2 mV.
      - high
      - The well was first held to VDD through 2.8 MOhm and filtered by 2 pF, which brought the droop to 0.051 mV at fast (run of dbfc631, extracted) but failed the exthold row (V2). It is now tied to VDD in track and floats in the hold, and the droop at fast is 0.024 mV (droop bench, sign-off run of d803393, extracted).
      - droop bench (row droop)

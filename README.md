@@ -72,7 +72,7 @@ Each drawn block also signs off alone:
 | drawn area | 17,905 um2 | 3,366 um2 | 156 um2 |
 | planted fault | hold node drawn to FB, caught by LVS | one IBT unit drawn onto IB2, caught by the bias row | none |
 
-The supply revision builds the rejection into the bias and the buffer. The bias filters its gate line through thick-oxide devices and carries 2 pF on IREF, the pull-up is cascoded, IB2 is wired over VDD wells, and the input pair's well is tied to VDD in track and floats through the hold. The switched decoupling of the first repair is gone, which took the core from 21,754 to 17,905 um2 and the wake from power-down back to 15 us. doc/failures.md keeps the attribution of the supply-step response to device groups and the attempts on the way.
+The supply revision builds the rejection into the bias and the buffer. The bias filters its gate line through thick-oxide devices and carries 2 pF on IREF, the pull-up is cascoded, IB2 is wired over VDD wells, and the input pair's well is tied to VDD in track and floats through the hold. The switched decoupling of the first repair is gone, which took the core from 21,754 to 17,905 um2 and the wake from power-down from 35 back to 15 us (sign-off runs of 681cbc6 and d803393, extracted). doc/failures.md keeps the attribution of the supply-step response to device groups and the attempts on the way.
 
 The startup figure is the first held sample after power-down is released, sampled every 20 us from 15 us on.
 

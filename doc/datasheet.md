@@ -106,7 +106,7 @@ The held-sample PSRR in the performance table is the specification's figure. Thr
 | 1 MHz | 37.8 | 36.7 | 38.3 |
 | lowest from 1 kHz to 10 MHz | 33.8 at 355 kHz | 35.2 at 398 kHz | 31.8 at 282 kHz |
 
-The first drawn IP fell to 12 to 13 dB near 355 kHz. The main path was the bench reference's 1 pF from VDD to IREF, which moved the bias mirror's gate and, through IB2, the pull-up's current. The bias now filters its gate line through four thick-oxide devices onto 1.5 pF (a corner of 36 kHz at typical, 13 kHz at slow and 62 kHz at fast) and holds IREF with 2 pF to VSS, and the pull-up is cascoded with its cascode gate held to VDD. In through mode the input pair's well is tied to VDD. The lowest figure now meets the project's stretch target of 30 dB at every corner.
+The first drawn IP fell to 12 to 13 dB near 355 kHz (schematic, see doc/failures.md). The main path was the bench reference's 1 pF from VDD to IREF, which moved the bias mirror's gate and, through IB2, the pull-up's current. The bias now filters its gate line through four thick-oxide devices onto 1.5 pF (a calculated corner of 36 kHz at typical, 13 kHz at slow and 62 kHz at fast) and holds IREF with 2 pF to VSS, and the pull-up is cascoded with its cascode gate held to VDD. In through mode the input pair's well is tied to VDD. The lowest figure now meets the project's stretch target of 30 dB at every corner.
 
 ![PSRR from VDD to VOUT in through mode](plots/psrr_corners.png)
 
@@ -128,7 +128,7 @@ The bias mirrors IREF with 15 cascoded units against 7 for each of its four outp
 | bare 100 nA | 46.9 | 46.7 | 48.5 to 48.6 |
 | worst distance from 50 nA (%) | 6.1 | 6.6 | 7.8 |
 
-The output gates do not take the diode directly. The diode's level reaches them through four thick-oxide devices onto 1.5 pF, whose gates sit on a copy of VDD low-passed near 1 MHz. The filter's corner is 36 kHz at typical, 13 kHz at slow and 62 kHz at fast. In power-down the cascode line is grounded, which cuts every output, and the gate line is shorted to the diode, and the short stays on for about 20 us after each release, so the filter never has to charge the line from zero. IREF carries 2 pF to VSS, which absorbs the reference's kick at a supply step before the cascode line can carry it to the mirror's drains. The stack stays on in power-down, so that capacitor stays charged. The bias bench also sweeps VDD from 1 kHz to 10 MHz with the bench reference and prints each output's change.
+The output gates do not take the diode directly. The diode's level reaches them through four thick-oxide devices onto 1.5 pF, whose gates sit on a copy of VDD low-passed near 1 MHz. The filter's corner, calculated from the thick-oxide devices' resistance at each corner and the 1.5 pF, is 36 kHz at typical, 13 kHz at slow and 62 kHz at fast. In power-down the cascode line is grounded, which cuts every output, and the gate line is shorted to the diode, and the short stays on for about 20 us after each release, so the filter never has to charge the line from zero. IREF carries 2 pF to VSS, which absorbs the reference's kick at a supply step before the cascode line can carry it to the mirror's drains. The stack stays on in power-down, so that capacitor stays charged. The bias bench also sweeps VDD from 1 kHz to 10 MHz with the bench reference and prints each output's change.
 
 | output change per volt of VDD (nA/V) | typical | slow | fast |
 |---|---|---|---|

@@ -92,8 +92,8 @@ Four attempts took the row from 0.75 mV to within its bound on the extracted blo
 
 - **Revised buffer and filtered bias (e9c841d).** The schematic met the row (0.304 mV at typical), but the extracted blocks gave 0.747 mV at typical, with a hump 50 to 200 ns after the step that the schematic lacked.
 - **Pair well held to VDD (a28612f).** No change of the step figure (0.767 mV at typical, extracted), but it fixed the droop (below).
-- **IB2 wired over VDD wells.** The hump came from the wiring of the pull-up's gate line IB2. Its capacitance to nets that stay still in a step (the substrate, PD, the WTA's tracks) made IB2 lag VDD, and the 30 pull-up units then changed their current until the loop caught up. With every such capacitor of IB2 taken off in a what-if of the extracted netlist at typical, the response matched the schematic. The IB2 riser now runs between IBT and VDDT, PD moved to the edge, a VDD well lies under IB2's riser and gate track, and the pull-up's boost switch leads the bias row, so IB2 has no track along the WTA rows. IB2's capacitance to the substrate fell from 11.4 to 4.2 fF and to PD from 4.4 to 0.1 fF (core extractions before and after). The step figure became 0.410, 0.380 and 0.540 mV at typical, slow and fast (extracted).
-- **Reference capacitor (dbfc631).** At fast the rest came from the bench reference (-0.43 mV at 500 ns, extracted). Its 1 pF to VDD kicks IREF at each step, and the cascode line, which sits at IREF's level, carried the kick to every output's mirror drain within about 1 us, past the gate line's filter. 2 pF from IREF to VSS, drawn below the bias mirror, absorbs the kick, and the step figure is 0.325, 0.309 and 0.358 mV at typical, slow and fast, and the bounce figure 0.253, 0.252 and 0.255 mV (extracted, runs of dbfc631).
+- **IB2 wired over VDD wells.** The hump came from the wiring of the pull-up's gate line IB2. Its capacitance to nets that stay still in a step (the substrate, PD, the WTA's tracks) made IB2 lag VDD, and the 30 pull-up units then changed their current until the loop caught up. With every such capacitor of IB2 taken off in a what-if of the extracted netlist at typical, the response matched the schematic. The IB2 riser now runs between IBT and VDDT, PD moved to the edge, a VDD well lies under IB2's riser and gate track, and the pull-up's boost switch leads the bias row, so IB2 has no track along the WTA rows. IB2's capacitance to the substrate fell from 11.4 to 4.2 fF and to PD from 4.4 to 0.1 fF (core extractions of a28612f and dbfc631). The step figure became 0.410, 0.380 and 0.540 mV at typical, slow and fast (extracted, the layout of dbfc631 before its reference capacitor).
+- **Reference capacitor (dbfc631).** At fast the rest came from the bench reference (-0.43 mV at 500 ns, extracted, the same layout with the attribution script). Its 1 pF to VDD kicks IREF at each step, and the cascode line, which sits at IREF's level, carried the kick to every output's mirror drain within about 1 us, past the gate line's filter. 2 pF from IREF to VSS, drawn below the bias mirror, absorbs the kick, and the step figure is 0.325, 0.309 and 0.358 mV at typical, slow and fast, and the bounce figure 0.253, 0.252 and 0.255 mV (extracted, runs of dbfc631).
 
 Shares of the extracted response at typical before the IB2 wiring was changed (fe4d2c5), in mV at each delay in ns:
 
@@ -106,8 +106,8 @@ Shares of the extracted response at typical before the IB2 wiring was changed (f
 
 Two more failures met in the revision, both in the pair's well:
 
-- **Droop of 0.32 mV from a floating well.** With the pair's well held only by the diode XWELL, the well sat 0.1 to 0.2 V below VDD and drifted through the hold, which gave 0.320 mV of droop at fast (droop bench, schematic) and 0.286 mV on the extracted blocks. The resistive hold to VDD brought it to 0.069 mV on the schematic and 0.051 mV extracted.
-- **Kicks relaxing through the well's resistor.** The CI run of 9d19cfd failed the exthold row: the extended-hold droop differed from the normal hold's slope by 72.7 to 102.4% at 70 C against 30%. Most likely the ADC's kick, which moves FB by up to 0.35 V, reached the well through the FB side's gate-to-well capacitance, and the well's resistor let part of that charge through. The well then relaxed with its 6 us time constant through the normal hold's window, 8 to 12 us after the edge, which read as leakage (-1.49 uV/us against 0.036 uV/us over the extended hold at typical). Three more cuts were run on the extracted blocks:
+- **Droop of 0.32 mV from a floating well.** With the pair's well held only by the diode XWELL, the well sat 0.1 to 0.2 V below VDD and drifted through the hold, which gave 0.320 mV of droop at fast (droop bench, schematic of e9c841d) and 0.286 mV on the extracted blocks of e9c841d. The resistive hold to VDD brought it to 0.069 mV on the schematic and 0.051 mV extracted (a28612f).
+- **Kicks relaxing through the well's resistor.** The CI run of 9d19cfd failed the exthold row: the extended-hold droop differed from the normal hold's slope by 72.7 to 102.4% at 70 C against 30%. Most likely the ADC's kick, which moves FB by up to 0.35 V, reached the well through the FB side's gate-to-well capacitance, and the well's resistor let part of that charge through. The well then relaxed with its 6 us time constant through the normal hold's window, 8 to 12 us after the edge, which read as leakage (-1.49 uV/us against 0.036 uV/us over the extended hold at typical). Three more cuts, left uncommitted on top of 9d19cfd, were run on the extracted blocks:
   - 0.7 MOhm and 1 pF (0.7 us): the exthold mismatch was 10.1, 36.9 and 1.3% at typical, slow and fast, and the supply step reached 0.405 mV at fast, because the well now followed steps more than about 0.3 us ahead.
   - No resistor, a 0.5 x 0.5 um switch on CK that ties the well to VDD in track, the diode from VDD kept, and 1 pF: the supply step met (0.392 mV at fast), but the exthold mismatch was 35.6% at fast. From the hold node's slope, the floating well drifted by about 180 uV/us at ff 70 C, and the switch's and the diode's leakage slowed that drift over the extended hold.
   - The same with 3.5 pF: 98.4% at slow, where the true leakage is smallest, and 0.408 mV of supply step at fast.
