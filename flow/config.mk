@@ -20,9 +20,19 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
 # FLOORPLAN
-export CORE_UTILIZATION = 30
-export PLACE_DENSITY = 0.6
+# The die is the controller's slot in the macro, below the switch: twelve rows,
+# with half a micron to the die edge for the pins. The inputs leave at the
+# bottom towards the macro's pins, the outputs at the top towards the drivers.
+export DIE_AREA = 0 0 57.0 46.4
+export CORE_AREA = 0.48 0.52 56.52 45.88
+export PLACE_DENSITY = 0.75
 export MAKE_TRACKS = $(NONSLEW_FLOW)/tracks.tcl
+export IO_CONSTRAINTS = $(NONSLEW_FLOW)/pins.tcl
+
+# POWER
+# Metal1 rails and TopMetal1 straps only, and no ring: the macro's supply
+# wiring meets the straps at the die edge.
+export PDN_TCL = $(NONSLEW_FLOW)/pdn.tcl
 
 # CLOCK TREE
 # The kit's fanout limit of 8 binds the tree as well as the logic. Latency
