@@ -195,8 +195,10 @@ def main():
     if abs(grid * layout.dbu - GRID) > 1e-9:
         fail(f"{args.gds} has a database unit of {layout.dbu} um, which does not divide the {GRID} um grid")
 
-    # LABELS BEFORE FLATTENING
-    # Only the top cell's own labels name pins, and flattening would bring up the subcells' labels.
+    # LABELS AND OUTLINE BEFORE FLATTENING
+    # Only the top cell's own labels name pins and its own boundary outlines it, and flattening
+    # would bring up those of the subcells.
+    boundary = region(layout, cell, BOUNDARY)
     found = labels(layout, cell)
     names = {name for name, _, _ in found}
     unlisted = sorted(names - set(table))
@@ -207,8 +209,6 @@ def main():
         fail(f"{args.cell} has no label for {', '.join(missing)}, which the pin table lists")
     cell.flatten(True)
 
-    # OUTLINE
-    boundary = region(layout, cell, BOUNDARY)
     box = boundary.bbox() if not boundary.is_empty() else cell.bbox()
     box = db.Box(box.left // grid * grid, box.bottom // grid * grid,
                  -(-box.right // grid) * grid, -(-box.top // grid) * grid)

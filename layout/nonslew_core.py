@@ -105,11 +105,15 @@ def draw():
 
     for name, (x, y, layer) in labels.items():
         kit.label(cell, name, x, y, layer)
-    return cell
+
+    # where the macro takes VOUT out (the guard's corner, clear of Metal4 and Metal5) and joins
+    # FB to VOUT (the guard's top)
+    ports = dict(labels, VOUT_EXIT=(turn[0], switch_ports["GUARD"][1], kit.METAL3), VOUT_TOP=turn)
+    return cell, ports
 
 
 def main():
-    cell = draw()
+    cell, _ = draw()
     kit.write(cell)
 
 
