@@ -22,12 +22,14 @@ export SETUP_SLACK_MARGIN = 0.1
 # FLOORPLAN
 # The die is the controller's slot in the macro, below the switch: twelve rows,
 # with half a micron to the die edge for the pins. The inputs leave at the
-# bottom towards the macro's pins, the outputs at the top towards the drivers.
+# bottom towards the macro's pins, the outputs at the top towards the drivers,
+# a cell's width apart so that each driver stands over its pin.
 export DIE_AREA = 0 0 57.0 46.4
 export CORE_AREA = 0.48 0.52 56.52 45.88
 export PLACE_DENSITY = 0.75
 export MAKE_TRACKS = $(NONSLEW_FLOW)/tracks.tcl
 export IO_CONSTRAINTS = $(NONSLEW_FLOW)/pins.tcl
+export PLACE_PINS_ARGS = -min_distance 1.92
 
 # POWER
 # Metal1 rails and TopMetal1 straps only, and no ring: the macro's supply
