@@ -2,6 +2,7 @@ nonslew aperture: full-scale channel steps exactly at the hold edge
 
 .include blocks/nonslew_core.sp
 .include blocks/nonslew_ip.sp
+.include blocks/nonslew_ctrl.sp
 .include blocks/nonslew.sp
 .include benches/lib/interface.sp
 

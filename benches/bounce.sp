@@ -2,6 +2,7 @@ nonslew bounce: 20 mV square wave on VDD against the same channels without it
 
 .include blocks/nonslew_core.sp
 .include blocks/nonslew_ip.sp
+.include blocks/nonslew_ctrl.sp
 .include blocks/nonslew.sp
 .include benches/lib/interface.sp
 

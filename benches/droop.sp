@@ -2,6 +2,7 @@ nonslew droop: 0.5 V and 0.1 V held in turn, the input at the other level
 
 .include blocks/nonslew_core.sp
 .include blocks/nonslew_ip.sp
+.include blocks/nonslew_ctrl.sp
 .include blocks/nonslew.sp
 .include benches/lib/interface.sp
 

@@ -2,6 +2,7 @@ nonslew exthold: normal-hold leakage against the extended hold of TM 10
 
 .include blocks/nonslew_core.sp
 .include blocks/nonslew_ip.sp
+.include blocks/nonslew_ctrl.sp
 .include blocks/nonslew.sp
 .include benches/lib/interface.sp
 

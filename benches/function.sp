@@ -2,6 +2,7 @@ nonslew function: eight channels through the whole circuit in normal mode
 
 .include blocks/nonslew_core.sp
 .include blocks/nonslew_ip.sp
+.include blocks/nonslew_ctrl.sp
 .include blocks/nonslew.sp
 .include benches/lib/interface.sp
 

@@ -2,6 +2,7 @@ nonslew monitor: test-bus copy of the tail current in TM 01
 
 .include blocks/nonslew_core.sp
 .include blocks/nonslew_ip.sp
+.include blocks/nonslew_ctrl.sp
 .include benches/lib/interface.sp
 
 * SUPPLIES

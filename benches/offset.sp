@@ -2,6 +2,7 @@ nonslew offset: through mode held static at 0.3 V
 
 .include blocks/nonslew_core.sp
 .include blocks/nonslew_ip.sp
+.include blocks/nonslew_ctrl.sp
 .include blocks/nonslew.sp
 .include benches/lib/interface.sp
 

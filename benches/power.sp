@@ -2,6 +2,7 @@ nonslew power: three cycles of full-scale channel steps, test bus off
 
 .include blocks/nonslew_core.sp
 .include blocks/nonslew_ip.sp
+.include blocks/nonslew_ctrl.sp
 .include blocks/nonslew.sp
 .include benches/lib/interface.sp
 

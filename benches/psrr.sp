@@ -2,6 +2,7 @@ nonslew psrr: 20 mV at 1 kHz on VDD, seen in the held output
 
 .include blocks/nonslew_core.sp
 .include blocks/nonslew_ip.sp
+.include blocks/nonslew_ctrl.sp
 .include blocks/nonslew.sp
 .include benches/lib/interface.sp
 

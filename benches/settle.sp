@@ -2,6 +2,7 @@ nonslew settle: two 0.4 V channel steps, each kicked by the ADC capacitor
 
 .include blocks/nonslew_core.sp
 .include blocks/nonslew_ip.sp
+.include blocks/nonslew_ctrl.sp
 .include blocks/nonslew.sp
 .include benches/lib/interface.sp
 

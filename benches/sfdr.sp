@@ -2,6 +2,7 @@ nonslew sfdr: 128 held samples of a 0.4 Vpp sine, 5 cycles in the record
 
 .include blocks/nonslew_core.sp
 .include blocks/nonslew_ip.sp
+.include blocks/nonslew_ctrl.sp
 .include blocks/nonslew.sp
 .include benches/lib/interface.sp
 

@@ -2,6 +2,7 @@ nonslew startup: supply ramp in power-down, then release and normal cycles
 
 .include blocks/nonslew_core.sp
 .include blocks/nonslew_ip.sp
+.include blocks/nonslew_ctrl.sp
 .include blocks/nonslew.sp
 .include benches/lib/interface.sp
 

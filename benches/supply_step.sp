@@ -2,6 +2,7 @@ nonslew supply_step: 20 mV steps of VDD shortly before the ADC's sampling instan
 
 .include blocks/nonslew_core.sp
 .include blocks/nonslew_ip.sp
+.include blocks/nonslew_ctrl.sp
 .include blocks/nonslew.sp
 .include benches/lib/interface.sp
 

@@ -51,17 +51,18 @@ def includes(top_level):
     if top_level:
         # ngspice lowercases the d_cosim card, path and all, so the controller's
         # library is linked into the run folder under a lowercase name
-        text = (ROOT / "blocks/nonslew_ip.sp").read_text()
+        text = (ROOT / "blocks/nonslew_ctrl.sp").read_text()
         if CONTROLLER_CARD not in text:
-            raise measure.MeasureError(f"blocks/nonslew_ip.sp no longer names {CONTROLLER_CARD}")
+            raise measure.MeasureError(f"blocks/nonslew_ctrl.sp no longer names {CONTROLLER_CARD}")
         if not CONTROLLER.is_file():
             raise measure.MeasureError(f"{CONTROLLER} is missing: run make rtl")
         link = folder / CONTROLLER.name
         link.unlink(missing_ok=True)
         link.symlink_to(CONTROLLER)
-        ip = folder / "nonslew_ip.sp"
-        ip.write_text(text.replace(CONTROLLER_CARD, f"./{CONTROLLER.name}"))
-        lines += [f".include {ip}", f".include {ROOT / 'blocks/nonslew.sp'}"]
+        controller = folder / "nonslew_ctrl.sp"
+        controller.write_text(text.replace(CONTROLLER_CARD, f"./{CONTROLLER.name}"))
+        lines += [f".include {ROOT / 'blocks/nonslew_ip.sp'}", f".include {controller}",
+                  f".include {ROOT / 'blocks/nonslew.sp'}"]
     lines.append(f".include {ROOT / 'benches/lib/interface.sp'}")
     return "\n".join(lines)
 
@@ -245,7 +246,8 @@ def record_deck():
             if name == "blocks/nonslew_core.sp":
                 out.append(includes(True))
                 replaced = True
-            elif name not in ("blocks/nonslew_ip.sp", "blocks/nonslew.sp", "benches/lib/interface.sp"):
+            elif name not in ("blocks/nonslew_ip.sp", "blocks/nonslew_ctrl.sp", "blocks/nonslew.sp",
+                              "benches/lib/interface.sp"):
                 raise measure.MeasureError(f"{source}: unexpected include {name}")
             continue
         if line.strip() == ".control":

@@ -336,7 +336,7 @@ def test_dead_zones_without_a_boost_fail():
 CLEAN_LOG = """Circuit: nonslew model: normal cycles over five held levels
 
 Reducing trtol to 1 for xspice 'A' devices
-Instance: a.xdut.xip.actrl   Message: WARNING: output scheduled with impossible delay
+Instance: a.xdut.xip.xctrl.actrl   Message: WARNING: output scheduled with impossible delay
 No. of Data Rows : 17286
 Note: Simulation executed from .control section
 """
@@ -352,7 +352,7 @@ def test_clean_log_passes():
     "tran simulation(s) aborted",
     "Error on line 12 :",
     "/run/build/rtl/nonslew_ctrl.vvp: Unable to open input file.",
-    "Instance: a.xdut.xip.actrl   Message: Warning: mismatched XSPICE/co-simulator input counts: 5/0.",
+    "Instance: a.xdut.xip.xctrl.actrl   Message: Warning: mismatched XSPICE/co-simulator input counts: 5/0.",
 ])
 def test_failed_log_fails(line):
     with pytest.raises(MeasureError, match="cycles"):
@@ -382,7 +382,7 @@ def test_record_deck_keeps_the_sfdr_conditions(tmp_path, monkeypatch):
     assert "blocks/nonslew_bias.sp" not in deck and "blocks/nonslew_testmux.sp" not in deck
     assert "sin(0.3 0.2 1953.125)" in deck and "tran 100n 2576u uic" in deck
     assert "set num_threads=1" in deck
-    card = (tmp_path / "nonslew_ip.sp").read_text()
+    card = (tmp_path / "nonslew_ctrl.sp").read_text()
     assert "$ROOT" not in card and 'sim_args=["./nonslew_ctrl.vvp"]' in card
     assert (tmp_path / "nonslew_ctrl.vvp").resolve() == controller
 
@@ -395,6 +395,19 @@ def test_record_deck_needs_the_built_controller(tmp_path, monkeypatch):
     monkeypatch.setattr(model_bench, "CONTROLLER", tmp_path / "missing.vvp")
     with pytest.raises(MeasureError, match="make rtl"):
         model_bench.record_deck()
+
+
+def test_record_deck_needs_the_controller_card(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(signoff_netlist(tmp_path)))
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    blocks = tmp_path / "blocks"
+    blocks.mkdir()
+    (blocks / "nonslew_ctrl.sp").write_text(".subckt nonslew_ctrl VDD VSS\n.ends nonslew_ctrl\n")
+    monkeypatch.setattr(model_bench, "ROOT", tmp_path)
+    with pytest.raises(MeasureError, match="no longer names"):
+        model_bench.includes(True)
 
 
 def test_environment_must_be_set(monkeypatch):

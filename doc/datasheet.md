@@ -14,7 +14,8 @@ Every transistor figure on this page simulates every analog block from its extra
 | nonslew_bias | cascoded NMOS mirror of IREF (15 units against 7 per output), four outputs of 47 to 54 nA, gate line filtered through four thick-oxide devices onto a 1.5 pF cap_cmim, 2 pF cap_cmim on IREF, power-down on the cascode line |
 | nonslew_testmux | two transmission gates onto ATB (three stacked NMOS beside a PMOS each), 10 to 30 kOhm at typical, under 50 pA from OUT when off |
 | nonslew_core | switch, hold capacitor and buffer, with GUARD on VOUT, drawn and extracted |
-| nonslew_ip | core, bias, test mux, the controller through d_cosim and its kit buffers |
+| nonslew_ctrl | test-mode controller, simulated as RTL through d_cosim with its pin bridges, or at transistor level from the flow's routed cells |
+| nonslew_ip | core, bias, test mux, nonslew_ctrl and the kit buffers on its outputs |
 | nonslew | nonslew_ip with VDDT joined to VDD |
 
 ## Pins
