@@ -69,8 +69,10 @@ doc/plots/spectrum_typical.png: rtl gds
 		--title "held-sample spectrum, 0.4 Vpp at 1953 Hz, extracted blocks, typical"
 
 # LAYOUTS
-# always redrawn, because a planted layout fault patches a script in a copy
-gds:
+# The analog blocks are always redrawn, because a planted layout fault patches
+# a script in a copy. The controller comes from the flow's result, which is
+# rerun only when its inputs change.
+gds: build/gds/nonslew_ctrl.gds build/spice/nonslew_ctrl.sp
 	$(PYTHON) layout/nonslew_core.py
 	$(PYTHON) layout/bias.py
 	$(PYTHON) layout/testmux.py
@@ -93,8 +95,26 @@ build/tb/nonslew_ctrl_tb: rtl/nonslew_ctrl.sv tb/nonslew_ctrl_tb.sv
 
 # CONTROLLER FLOW
 # the kit's OpenROAD flow from the RTL, in build/flow
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/nonslew_ctrl/base
+FLOW_INPUTS := rtl/nonslew_ctrl.sv flow/config.mk $(wildcard flow/*.tcl) $(wildcard flow/*.sdc) flow/run.py
+KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
 flow:
 	$(PYTHON) flow/run.py
+
+# flow/run.py works in SIGNOFF_DIR when it is set, so it is cleared for a build
+# that signoff starts. A run whose reports fail leaves its results behind, and
+# they are removed to keep make from taking them as up to date.
+$(FLOW_RESULTS)/6_final.def $(FLOW_RESULTS)/6_final.gds &: $(FLOW_INPUTS)
+	env -u SIGNOFF_DIR $(PYTHON) flow/run.py || \
+		{ rm -f $(FLOW_RESULTS)/6_final.def $(FLOW_RESULTS)/6_final.gds; exit 1; }
+
+build/gds/nonslew_ctrl.gds: $(FLOW_RESULTS)/6_final.gds
+	mkdir -p $(dir $@)
+	cp $< $@
+
+build/spice/nonslew_ctrl.sp: $(FLOW_RESULTS)/6_final.def flow/netlist.py $(KIT_CELLS)
+	$(PYTHON) flow/netlist.py --def $< --cells $(KIT_CELLS) --out $@
 
 # RANGE CROSSINGS
 # outside CI; rewrites doc/crossings.md

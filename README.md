@@ -82,7 +82,7 @@ Five faults are planted, each a patch applied to a copy: the monitor unit's gate
 
 ## Use
 
-`make` draws the blocks and runs the function bench at the typical corner, and writes build/plots/function_typical.png with VIN, HOLD and VOUT. `make gds` draws the core, the bias and the test mux into build/gds from the kit's PCells and the layout scripts. `make test` runs what CI runs: the pytest tests of the measurement code, the model, the flow's report reader and the PCell loader, and the four sign-offs, `signoff run` of signoff/core.toml, bias.toml and testmux.toml (each drawn block's DRC, LVS, extraction, its own row and the own rule measurements) and of signoff/nonslew.toml (every row of the specification on the extracted blocks). `make sim BENCH=settle CORNER=slow` runs one bench at one corner while designing, `make flow` runs the controller's OpenROAD flow in build/flow, `make plots` renews the datasheet's plots, `make crossings` reruns the crossings of the ranges and rewrites doc/crossings.md, and `make attribution` prints the supply-step attribution, all outside CI.
+`make` draws the blocks and runs the function bench at the typical corner, and writes build/plots/function_typical.png with VIN, HOLD and VOUT. `make gds` draws the core, the bias and the test mux into build/gds from the kit's PCells and the layout scripts. It also copies the controller's routed layout there from the flow, which it reruns only when the RTL or a file of the flow has changed, and writes the controller's transistor-level view to build/spice/nonslew_ctrl.sp from the flow's final DEF. `make test` runs what CI runs: the pytest tests of the measurement code, the model, the flow's report reader, the DEF netlist writer and the PCell loader, and the four sign-offs, `signoff run` of signoff/core.toml, bias.toml and testmux.toml (each drawn block's DRC, LVS, extraction, its own row and the own rule measurements) and of signoff/nonslew.toml (every row of the specification on the extracted blocks). `make sim BENCH=settle CORNER=slow` runs one bench at one corner while designing, `make flow` runs the controller's OpenROAD flow in build/flow, `make plots` renews the datasheet's plots, `make crossings` reruns the crossings of the ranges and rewrites doc/crossings.md, and `make attribution` prints the supply-step attribution, all outside CI.
 
 The project needs the sign-off command `signoff`, which is installed on the design machines. It runs the benches at the typical, slow and fast corners, with fixed-seed mismatch samples where a row asks for them, and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. A row or part that is not met or not built stands in signoff/pending with its reason, and the verdict is then SIGNOFF OPEN. In the sign-off run of d803393 the list is empty and all four configurations print SIGNOFF PASS.
 
@@ -100,10 +100,10 @@ The project needs the sign-off command `signoff`, which is installed on the desi
 
 | folder | contents |
 |---|---|
-| blocks | one hand-written subcircuit per leaf, and the core, IP and top levels |
+| blocks | one hand-written subcircuit per leaf, the controller's d_cosim view, and the core, IP and top levels |
 | benches | plain ngspice decks, with the bench-side ADC load, sources and pin drivers in benches/lib |
 | rtl, tb | the controller, its d_cosim wrapper and its self-checking testbench |
-| flow | the controller's OpenROAD configuration, SDC and flow script |
+| flow | the controller's OpenROAD configuration, SDC and flow script, and the writer of its transistor-level view |
 | nonslew | measurement code (settling, SFDR, sine fits, slopes, loop gain, noise), the numpy model and its benches, and plots |
 | sizing | gm/ID sweeps of the kit models and the sizing records of the switch and buffer |
 | layout | one gdstk script per drawn cell (switch, hold capacitor, buffer, bias, test mux) and the core's assembly, the shared row and track helpers, the PCell loader, the own LU.b and wide-line spacing measurement, and the layout plot |
