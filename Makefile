@@ -20,7 +20,7 @@ CORNERS := typical slow fast
 PLOTS := doc/plots/function_typical.png doc/plots/loop_gain_typical.png doc/plots/core_layout.png \
 	doc/plots/settle_corners.png doc/plots/psrr_corners.png doc/plots/hold_edge_typical.png \
 	doc/plots/spectrum_typical.png doc/plots/bias_layout.png doc/plots/testmux_layout.png \
-	doc/plots/supply_step_corners.png
+	doc/plots/supply_step_corners.png doc/plots/ip_layout.png
 
 plots: $(PLOTS)
 
@@ -35,6 +35,9 @@ doc/plots/loop_gain_typical.png: rtl gds
 
 doc/plots/core_layout.png: gds
 	$(PYTHON) layout/plot.py build/gds/nonslew_core.gds $@ --title "nonslew_core as drawn"
+
+doc/plots/ip_layout.png: gds
+	$(PYTHON) layout/plot.py build/gds/nonslew.gds $@ --title "nonslew, the macro as drawn"
 
 doc/plots/bias_layout.png: gds
 	$(PYTHON) layout/plot.py build/gds/nonslew_bias.gds $@ --title "nonslew_bias as drawn"
@@ -76,6 +79,9 @@ gds: build/gds/nonslew_ctrl.gds build/spice/nonslew_ctrl.sp
 	$(PYTHON) layout/nonslew_core.py
 	$(PYTHON) layout/bias.py
 	$(PYTHON) layout/testmux.py
+	$(PYTHON) layout/nonslew.py
+	mkdir -p build/lef
+	$(PYTHON) layout/lef.py build/gds/nonslew.gds nonslew build/lef/nonslew.lef
 
 # CONTROLLER
 rtl: build/rtl/nonslew_ctrl.vvp
@@ -136,7 +142,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs even when one before it fails
-BLOCKS := signoff/core.toml signoff/bias.toml signoff/testmux.toml
+BLOCKS := signoff/core.toml signoff/bias.toml signoff/testmux.toml signoff/ip.toml
 
 signoff: rtl gds
 	status=0; for config in $(BLOCKS) $(CONFIG); do signoff run $$config || status=$$?; done; \

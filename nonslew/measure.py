@@ -35,8 +35,16 @@ def read_table(path):
 
 
 def column(table, name):
+    """A column by its schematic name. A cell that signoff extracts flat keeps its inner nets'
+    paths joined by underscores, so v(xdut.xip.xcore.hold) is also found as v(xdut.xip_xcore_hold)."""
+    key = name.lower()
+    if key not in table and key.startswith("v(") and "." in key:
+        top, _, inner = key[2:].partition(".")
+        flat = f"v({top}.{inner.replace('.', '_')}"
+        if flat in table:
+            return table[flat]
     try:
-        return table[name.lower()]
+        return table[key]
     except KeyError:
         raise MeasureError(f"no column {name} among {sorted(table)}") from None
 

@@ -55,6 +55,14 @@ def test_read_table_nan(tmp_path):
         measure.read_table(path)
 
 
+def test_column_of_a_flat_extraction():
+    table = {"v(xdut.xip_xcore_hold)": np.ones(3), "v(vout)": np.zeros(3)}
+    assert measure.column(table, "v(xdut.xip.xcore.hold)")[0] == 1
+    assert measure.column(table, "V(VOUT)")[0] == 0
+    with pytest.raises(measure.MeasureError):
+        measure.column(table, "v(xdut.xip.xcore.gate)")
+
+
 def test_column_missing():
     with pytest.raises(MeasureError):
         measure.column({"time": np.zeros(3)}, "v(hold)")
