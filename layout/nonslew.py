@@ -340,8 +340,21 @@ def write(cell):
     library.write_gds(str(kit.BUILD / "nonslew.gds"))
 
 
+def report(cell):
+    """The macro's size and the share of it that no block's outline or drawn wire covers."""
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    area = (x1 - x0) * (y1 - y0)
+    outlines = [gdstk.rectangle(*reference.bounding_box()) for reference in cell.references]
+    wires = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) != BOUNDARY]
+    used = sum(polygon.area() for polygon in gdstk.boolean(outlines, wires, "or"))
+    print(f"nonslew: {x1 - x0:.2f} x {y1 - y0:.2f} um, {area:,.0f} um2, "
+          f"{100 * (1 - used / area):.0f}% under no block or wire")
+
+
 def main():
-    write(draw())
+    cell = draw()
+    write(cell)
+    report(cell)
 
 
 if __name__ == "__main__":

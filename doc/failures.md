@@ -166,3 +166,10 @@ These were met while drawing the core's cells with the kit's PCells, each found 
 - **Over 5000 delay buffers in the clock tree.** The tree builder balanced latency behind the gates on TRACK (the latch enable, and CK into its synchroniser) and detailed placement then failed. The tree is built without insertion delay.
 - **ODB-0445 in repair after the tree.** Repair stopped until the tree was built without a non-default rule (`-apply_ndr none`).
 - **Zero setup slack at the TRACK-gate latch.** STA let the latch input borrow through the 12 us transparent phase of TRACK. The input now has a 400 ns budget from the CLK rise that launches it, so the slack shows how far the path is from that budget.
+- **No power grid on horizontal straps.** The first floorplan of the macro's controller put its straps on Metal5, which the kit's tech LEF routes horizontally, so they ran beside the Metal1 rails instead of across them and the grid could not connect a row (PDN-0179). The straps are on TopMetal1.
+
+## Macro
+
+- **FB left open.** The first LVS of the macro found three PMOS gates (the pair's FB side) on a net of their own, because the core keeps FB as a port and the macro had not joined it to VOUT. FB now meets VOUT on Metal4 over the channel between the hold capacitor and the buffer, crossing the hold node's Metal2 once.
+- **Off-grid vias on the drivers' outputs.** The first DRC of the macro failed the 5 nm grid at the Via1 over each driver's output pin, which sat at the pin's centre. The via moved by 2.5 nm.
+- **A time step that collapsed.** The function bench on the extracted macro stopped at 2.4 us at typical with a 1e-19 s step, while the buffer was still starting up, and a finer output step let it pass the same instant. The flat netlist holds about 180 pieces of floating metal and well, most of them in the flow's fill cells, which extraction ties down through 1e15 Ohm only. A 1e12 Ohm shunt on every node (the macro's configuration only) ran all three corners to the end. It draws 0.5 pA from the hold node at 0.5 V, about 1.5 uV over the 12 us hold.
