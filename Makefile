@@ -81,7 +81,7 @@ gds: build/gds/nonslew_ctrl.gds build/spice/nonslew_ctrl.sp
 	$(PYTHON) layout/testmux.py
 	$(PYTHON) layout/nonslew.py
 	mkdir -p build/lef
-	$(PYTHON) layout/lef.py build/gds/nonslew.gds nonslew build/lef/nonslew.lef
+	$(PYTHON) layout/lef.py build/gds/nonslew.gds nonslew build/lef/nonslew.lef --cover
 
 # CONTROLLER
 rtl: build/rtl/nonslew_ctrl.vvp

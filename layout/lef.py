@@ -13,6 +13,7 @@ PIN = 2
 TEXT = 25
 BOUNDARY = (189, 4)
 GRID = 0.005                    # um
+PIN_CLEARANCE = 0.3             # um of open metal round a pin in a covered abstract
 
 DIRECTIONS = {"INPUT", "OUTPUT", "INOUT"}
 USES = {"SIGNAL", "ANALOG", "POWER", "GROUND", "CLOCK"}
@@ -106,20 +107,29 @@ def pins(layout, cell, found, grid):
     return ports
 
 
-def obstructions(layout, cell, ports, grid, gap):
-    """{metal: region} of all metal but the pins, with holes and gaps under gap filled."""
+def obstructions(layout, cell, ports, grid, gap, outline=None):
+    """{metal: region} of all metal but the pins, with holes and gaps under gap filled. With an
+    outline, every metal is obstructed over all of it but the pins and a clearance round them."""
     half = round(gap / 2 / layout.dbu)
+    clearance = round(PIN_CLEARANCE / layout.dbu)
     blocked = {}
     for metal, number in METALS.items():
+        pins = db.Region()
+        for name in ports:
+            for other, area in ports[name]:
+                if other == metal:
+                    pins += area
+        if outline is not None:
+            covered = db.Region(outline) - snapped(pins.sized(clearance), grid, outward=True)
+            if not covered.is_empty():
+                blocked[metal] = covered
+            continue
         metal_area = (region(layout, cell, (number, DRAWING)) + region(layout, cell, (number, PIN))).merged()
         if metal_area.is_empty():
             continue
         # A hole in one layer's metal is out of that layer's reach, so it is obstructed as well.
         covered = snapped(metal_area.sized(half).sized(-half).hulls().merged(), grid, outward=True)
-        for name in ports:
-            for other, area in ports[name]:
-                if other == metal:
-                    covered -= area
+        covered -= pins
         if not covered.is_empty():
             blocked[metal] = covered
     return blocked
@@ -188,6 +198,8 @@ def main():
     # so filling such gaps makes the OBS smaller without taking a track from the router.
     parser.add_argument("--gap", type=float, default=0.5,
                         help="um; gaps narrower than this inside one layer's metal are obstructed too")
+    parser.add_argument("--cover", action="store_true",
+                        help="obstruct every metal over the whole outline but the pins, as for an analog block")
     args = parser.parse_args()
     table = pin_table(args.pins)
     layout, cell = load(args.gds, args.cell)
@@ -214,7 +226,7 @@ def main():
                  -(-box.right // grid) * grid, -(-box.top // grid) * grid)
 
     ports = pins(layout, cell, found, grid)
-    blocked = obstructions(layout, cell, ports, grid, args.gap)
+    blocked = obstructions(layout, cell, ports, grid, args.gap, box if args.cover else None)
     write(args.out, args.cell, box, ports, table, blocked, layout.dbu)
 
 

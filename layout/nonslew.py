@@ -1,3 +1,4 @@
+import os
 import re
 import sys
 from pathlib import Path
@@ -12,12 +13,24 @@ import testmux  # noqa: E402
 
 CONTROLLER_GDS = Path("build/gds/nonslew_ctrl.gds")
 CONTROLLER_DEF = Path("build/flow/results/ihp-sg13g2/nonslew_ctrl/base/6_final.def")
+KIT_CELLS = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
 
 # FLOORPLAN
-# The core keeps its own origin. Below it runs a channel of Metal2 tracks, and
-# below that a strip holds the controller with its five drivers on top, the bias
-# under the buffer's bias inputs and the test mux beside it. Every vertical in
-# the channel is Metal3 and every track Metal2, so that crossings need no care.
+# The core is drawn at its own origin and the whole is moved to the origin at the
+# end. Below the core runs a channel of Metal2 tracks, and below that a strip holds
+# the controller with its five drivers on top, the bias under the buffer's bias
+# inputs and the test mux beside it. Every vertical in the channel is Metal3 and
+# every track Metal2, so that crossings need no care.
+#
+# Sensitive lines, in the core's coordinates. HOLD stays inside the core: the hold
+# capacitor spans x 23.5 to 79.9 and y 0 to 54.8, and the hold node runs up the
+# channel at x 79.5 to 82 into the buffer's input pair, whose row lies near y 60
+# from x 101. IB2 rises straight from the bias at x 89.3 through the channel. The
+# switch clock CK leaves its driver (near x 26, y -13) on the lowest track at
+# y -11.2, runs left to x 3.7 and rises into the switch's own CK node at y -1,
+# 11 um below the capacitor's edge, behind both Metal4 rails and 63 um from IB2.
+# The controller's CLK enters at the bottom edge near x 11.5 and its tree stays
+# in the controller, which ends 10 um below the core's edge.
 SITE = 0.48                     # the kit's cell site, which the controller keeps
 TRACK_PITCH = 0.6
 CONTROLLER_X = 8 * SITE         # right of the two supply straps
@@ -26,6 +39,7 @@ STRIP_GAP = 0.2                 # drivers' well to the channel
 MUX_X = 158.6                   # the test mux's origin, turned half a turn
 STRAP_WIDTH = 2.2               # TopMetal1 supply straps, as the controller's
 JUMPER_WIDTH = 2.0              # TopMetal2 jumpers across the controller's straps
+TAP_WIDTH = 0.38                # supply risers, under the wide-line width
 
 # CHANNEL TRACKS
 # from the core downwards, with nets that never meet sharing a track
@@ -108,6 +122,18 @@ def cell_via(cell, x, y, top):
     kit.via(cell, x, y, 2, top)
 
 
+def supply_tap(cell, port, rail_y):
+    """A 0.38 um Metal3 riser from a block's supply port down or up to a Metal4 rail, with two
+    Via3 cuts, so that no block hangs on one cut."""
+    x, y, layer = port
+    if layer != kit.METAL3:
+        sys.exit(f"nonslew: a supply port at ({x}, {y}) is not on Metal3")
+    end = rail_y - 0.35 if y > rail_y else rail_y + 0.35
+    kit.wire(cell, kit.METAL3, [(x, y), (x, end)], TAP_WIDTH)
+    for cut_y in (rail_y - 0.205, rail_y + 0.205):
+        kit.rect(cell, kit.VIA3, x - kit.VIA / 2, cut_y - kit.VIA / 2, x + kit.VIA / 2, cut_y + kit.VIA / 2)
+
+
 def pin(cell, name, layer, x0, y0, x1, y1):
     """A pin shape on the macro's edge with its label at its centre."""
     kit.rect(cell, (layer[0], PIN), x0, y0, x1, y1)
@@ -141,7 +167,7 @@ def draw():
 
     kit.place(cell, core_cell, 0, 0)
 
-    # the bias's IBT and IB2 stand under the core's, so IB2 runs straight up over VDD rails
+    # the bias's IBT and IB2 stand under the core's, so IB2 runs straight up, under the Metal4 rails
     bias_x = core["IBT"][0] - bias_ports["IBT"][0]
     bias_y = strip_top - bias_cell.bounding_box()[1][1]
     kit.place(cell, bias_cell, bias_x, bias_y)
@@ -301,8 +327,8 @@ def draw():
         for y in (y0 + 0.55, y1 - 0.55):
             for x in (x0 + 0.55, x1 - 0.55):
                 kit.rect(cell, kit.VIA4, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        kit.rect(cell, TOPVIA1, (x0 + x1) / 2 - 0.21, (y0 + y1) / 2 - 0.21,
-                 (x0 + x1) / 2 + 0.21, (y0 + y1) / 2 + 0.21)
+        for x in (x0 + 0.63, x1 - 0.63):
+            kit.rect(cell, TOPVIA1, x - 0.21, (y0 + y1) / 2 - 0.21, x + 0.21, (y0 + y1) / 2 + 0.21)
         pin(cell, net, kit.TOPMETAL1, x0, bottom, x1, bottom + 1.0)
     for index, net in enumerate(("VSS", "VDD")):
         y0 = bottom + 1.5 + index * 4.0
@@ -314,26 +340,61 @@ def draw():
             kit.rect(cell, TOPVIA2, x - 0.45, y0 + 0.55, x + 0.45, y0 + 1.45)
 
     rail_y = {net: sum(span) / 2 for net, span in rail.items()}
-    for net, (x, y, layer) in (("VDD", bias_ports["VDD"]), ("VSS", bias_ports["VSS"]), ("VDD", mux["VDD"]),
-                               ("VSS", mux["VSS"])):
-        nonslew_core.connect(cell, (x, y, layer), (x, rail_y[net], kit.METAL4), kit.METAL3)
-    for net, port in (("VDD", "VDDT"), ("VSS", "WFORCE"), ("VSS", "WFORCEFB")):
-        x, y, layer = core[port]
-        nonslew_core.connect(cell, (x, y, layer), (x, rail_y[net], kit.METAL4), kit.METAL3)
+    for net, port in (("VDD", bias_ports["VDD"]), ("VSS", bias_ports["VSS"]), ("VDD", mux["VDD"]),
+                      ("VSS", mux["VSS"]), ("VDD", core["VDDT"]), ("VSS", core["WFORCE"]),
+                      ("VSS", core["WFORCEFB"])):
+        supply_tap(cell, port, rail_y[net])
 
     # OUTLINE
+    # the lower-left corner on the origin, where the abstract has it
     (x0, y0), (x1, y1) = cell.bounding_box()
-    kit.rect(cell, BOUNDARY, x0, y0, x1, y1)
+    for polygon in cell.polygons:
+        polygon.translate(-x0, -y0)
+    for item in cell.labels + cell.references:
+        item.origin = (item.origin[0] - x0, item.origin[1] - y0)
+    kit.rect(cell, BOUNDARY, 0, 0, x1 - x0, y1 - y0)
     return cell
 
 
+def differs(cell, other):
+    """Whether two cells differ on any layer (by an exclusive or of their shapes) or in a label."""
+    layers = {(polygon.layer, polygon.datatype) for polygon in cell.get_polygons() + other.get_polygons()}
+    for layer, datatype in layers:
+        mine = cell.get_polygons(layer=layer, datatype=datatype)
+        theirs = other.get_polygons(layer=layer, datatype=datatype)
+        if gdstk.boolean(mine, theirs, "xor", precision=1e-4):
+            return True
+    labels = [sorted((label.text, label.layer, label.texttype, tuple(label.origin)) for label in item.get_labels())
+              for item in (cell, other)]
+    return labels[0] != labels[1]
+
+
+def same_as_kit(cells):
+    """The kit cells that the flow merged into its GDS, drawn as in the kit's own library, so that
+    the macro can hold one copy of each."""
+    if not os.environ.get("PDK_ROOT"):
+        sys.exit("nonslew: PDK_ROOT is not set, so the kit's cells cannot be compared")
+    path = Path(os.environ["PDK_ROOT"]) / KIT_CELLS
+    if not path.is_file():
+        sys.exit(f"nonslew: no kit library {path}")
+    library = {cell.name: cell for cell in gdstk.read_gds(str(path)).cells}
+    for name, cell in cells.items():
+        if name.startswith("sg13g2_") and (name not in library or differs(cell, library[name])):
+            sys.exit(f"nonslew: {name} in {CONTROLLER_GDS} differs from the kit's library")
+
+
 def write(cell):
-    """The macro with one copy of every cell, failing on two different cells of one name."""
+    """The macro with one copy of every cell, failing on two different cells of one name. Cells of
+    our own get the macro's prefix, so that the chip's other blocks cannot collide with them."""
     cells = {}
     for child in [cell] + cell.dependencies(True):
         if child.name in cells and cells[child.name] is not child:
             sys.exit(f"nonslew: two cells are named {child.name}")
         cells[child.name] = child
+    same_as_kit(cells)
+    for name, child in cells.items():
+        if not name.startswith(("nonslew", "sg13g2_")):
+            child.name = f"nonslew_{name}"
     library = gdstk.Library("nonslew")
     library.add(*cells.values())
     kit.BUILD.mkdir(parents=True, exist_ok=True)

@@ -40,8 +40,8 @@ def tiny(path, stray_label=False):
     return path
 
 
-def run(gds, cell, out, pins=PINS):
-    return subprocess.run([sys.executable, str(SCRIPT), str(gds), cell, str(out), "--pins", pins],
+def run(gds, cell, out, pins=PINS, *options):
+    return subprocess.run([sys.executable, str(SCRIPT), str(gds), cell, str(out), "--pins", pins, *options],
                           capture_output=True, text=True)
 
 
@@ -106,6 +106,21 @@ def test_abstract(tmp_path):
         pin_area = pins["IN"].get(layer, db.Region()) + pins["VDD"].get(layer, db.Region())
         assert (area - obstructions[layer] - pin_area).is_empty(), layer
         assert (obstructions[layer] & pin_area).is_empty(), layer
+
+
+def test_covered_abstract(tmp_path):
+    gds = tiny(tmp_path / "tiny.gds")
+    result = run(gds, "tiny", tmp_path / "tiny.lef", PINS, "--cover")
+    assert result.returncode == 0, result.stderr
+    _, _, pins, obstructions = parse(tmp_path / "tiny.lef")
+    outline = db.Region(db.Box(1000, 2000, 7000, 5000))
+
+    # every metal is obstructed over the outline but a clearance round its own pins
+    assert set(obstructions) == {"Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"}
+    assert (obstructions["Metal3"] ^ outline).is_empty()
+    for pin, layer in (("IN", "Metal1"), ("VDD", "Metal2")):
+        assert (obstructions[layer] & pins[pin][layer]).is_empty()
+        assert (outline - obstructions[layer] - pins[pin][layer].sized(300)).is_empty()
 
 
 # ERRORS
