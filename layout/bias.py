@@ -23,6 +23,7 @@ PASSIVES = {
     "bias_reference_cap": ("cmim", {"w": f"{REFERENCE_CAP[0]}u", "l": f"{REFERENCE_CAP[1]}u"}),
     "bias_filter_cap": ("cmim", {"w": f"{FILTER_CAP[0]}u", "l": f"{FILTER_CAP[1]}u"}),
     "bias_wake_cap": ("cmim", {"w": f"{WAKE_CAP[0]}u", "l": f"{WAKE_CAP[1]}u"}),
+    "bias_wake_diode": ("dantenna", {"w": "0.78u", "l": "0.78u"}),
 }
 
 # MIRROR ORDER
@@ -234,6 +235,16 @@ def draw(labels=True):
     block.riser("RUN", right, [nswitch.gate("RUN"), nswitch.strip("RUN"), (wake_strap_y, 3), pswitch.strip("RUN")])
     block.riser("PD", ports["PD"], [nswitch.gate("PD"), pswitch.gate("PD"), (top, 2)])
     block.riser("VDD", ports["VDD"], [pswitch.rail(), (vdd_link_y, 2), (top, 2)])
+
+    # ANTENNA DIODE
+    # WAKE's only diffusion is the small drain of the wake discharge, and the wake capacitor's top plate
+    # would charge the gate of the short switch far past the kit's antenna ratio. A diode under the
+    # switch row's WAKE gate track takes the charge. Its Metal1 reaches 0.05 um past the contacts (M1.c1).
+    wake_track_y = nswitch.gate("WAKE")[0]
+    diode_x, diode_y = nswitch.start + 0.53, wake_track_y - 1.76
+    block.place("bias_wake_diode", diode_x, diode_y)
+    block.rect(kit.METAL1, diode_x + 0.09, diode_y + 0.09, diode_x + 0.69, wake_track_y + 0.19)
+    block.via(diode_x + 0.39, wake_track_y, 1, 2)
 
     # PORTS
     for net, x in ports.items():

@@ -1,6 +1,10 @@
 import argparse
 import math
+import os
+import subprocess
 import sys
+import tempfile
+import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 import klayout.db as db
@@ -12,6 +16,7 @@ METALS = {"metal1": (8, 0), "metal2": (10, 0), "metal3": (30, 0), "metal4": (50,
           "metal5": (67, 0)}
 TOPMETAL2 = (134, 0)
 
+KIT_DRC = Path("ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py")
 LU_B_REACH = 20.0               # um from any N+ outside a well to a substrate tie
 DISK_POINTS = 256               # circumscribed, so a point at exactly the reach still passes
 
@@ -121,11 +126,42 @@ def unlabelled(layout, cell, names):
     return [name for name in names if name.lower() not in texts]
 
 
+def antenna(path, name):
+    """Items that the kit's own antenna runset reports on the cell, which the sign-off's DRC leaves out."""
+    if not os.environ.get("PDK_ROOT"):
+        sys.exit("rules: PDK_ROOT is not set, so the kit's antenna runset cannot be found")
+    script = Path(os.environ["PDK_ROOT"]) / KIT_DRC
+    if not script.is_file():
+        sys.exit(f"rules: no kit runset {script}")
+    folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="antenna-")) / "antenna"
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.glob("*.lyrdb"):
+        old.unlink()
+    result = subprocess.run([sys.executable, str(script), f"--path={Path(path).resolve()}", f"--topcell={name}",
+                             f"--run_dir={folder}", "--antenna_only"], capture_output=True, text=True)
+    # the runset exits non-zero when it finds violations, and its report counts them
+    output = result.stdout + result.stderr
+    if result.returncode != 0 and "Violations were detected" not in output:
+        tail = "\n".join(output.splitlines()[-10:])
+        sys.exit(f"rules: the kit's antenna runset failed:\n{tail}")
+    reports = list(folder.glob("*antenna*.lyrdb"))
+    if len(reports) != 1:
+        sys.exit(f"rules: the kit's antenna runset left {len(reports)} reports in {folder}")
+    try:
+        items = ElementTree.parse(reports[0]).getroot().find("items")
+    except ElementTree.ParseError as error:
+        sys.exit(f"rules: cannot read {reports[0]}: {error}")
+    if items is None:
+        sys.exit(f"rules: {reports[0]} has no items section")
+    return len(items.findall("item"))
+
+
 def main():
-    parser = argparse.ArgumentParser(description="LU.b and wide-line spacing on a GDS")
+    parser = argparse.ArgumentParser(description="LU.b, wide-line spacing and antennas on a GDS")
     parser.add_argument("gds")
     parser.add_argument("cell", nargs="?")
     parser.add_argument("--netlist", help="SPICE netlist whose ports the GDS must label")
+    parser.add_argument("--antenna", action="store_true", help="run the kit's antenna runset as well")
     args = parser.parse_args()
     layout, cell = load(args.gds, args.cell)
 
@@ -145,6 +181,9 @@ def main():
         total += count
         print(f"wide_space_{name}_violations = {count}")
     print(f"wide_space_violations = {total}")
+
+    if args.antenna:
+        print(f"antenna_violations = {antenna(args.gds, cell.name)}")
 
 
 if __name__ == "__main__":
