@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= typical
 SIM := build/signoff/nonslew.sim
 
-.PHONY: all rtl logic flow gds plots pytest signoff test sim crossings attribution clean
+.PHONY: all rtl logic flow gds plots pytest signoff test sim crossings clocked attribution clean
 
 # MAIN JOB
 all: build/plots/function_$(CORNER).png
@@ -126,6 +126,14 @@ build/spice/nonslew_ctrl.sp: $(FLOW_RESULTS)/6_final.def flow/netlist.py $(KIT_C
 # outside CI; rewrites doc/crossings.md
 crossings: rtl gds
 	$(PYTHON) -m nonslew.crossings
+
+# CLOCKED FUNCTION
+# outside CI; the function bench on the extracted macro with the test clock running, through a
+# configuration written here that adds the bench to signoff/ip.toml
+clocked: rtl gds
+	mkdir -p build/clocked
+	printf '# written by make clocked\ninclude = "signoff/ip.toml"\n\n[[bench]]\nname = "function_clocked"\ndeck = "benches/function_clocked.sp"\npost = "python3 -m nonslew.post function"\n' > build/clocked/clocked.toml
+	signoff sim build/clocked/clocked.toml function_clocked --corner typical,slow,fast -j 3 --samples 0
 
 # SUPPLY-STEP ATTRIBUTION
 # outside CI; prints the schematic's table of doc/failures.md at typical, 0.5 V in
