@@ -83,7 +83,7 @@ XMSHORTPD DIODE PD GATE VSS sg13_lv_nmos w=0.3u l=0.13u
 XMSHORTUP DIODE WAKE GATE VSS sg13_lv_nmos w=0.3u l=0.13u
 XCWAKE WAKE RUN cap_cmim w=12u l=12u $ 0.2 pF, linear where a MOS capacitor would be depleted with WAKE high
 XMWAKE WAKE GATE VSS VSS sg13_lv_nmos w=0.3u l=10u $ three quarters of a mirror unit, so WAKE falls over about 20 us
-XDWAKE VSS WAKE dantenna w=0.78u l=0.78u $ antenna diode: the wake plate on the short switch's gate, with one small drain
+XMWTIE WAKE VSS WAKE VSS sg13_lv_nmos w=1u l=0.13u $ antenna tie, held off with both diffusions on WAKE: the wake plate on the short switch's gate, with one small drain
 
 * TAIL OUTPUT
 XMTB1 IBT_MID GATE VSS VSS sg13_lv_nmos w=0.4u l=10u

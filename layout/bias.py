@@ -15,6 +15,7 @@ UNITS = {
     "bias_filter": ("nmosHV", 0.3, 10, 1),
     "bias_feed": ("pmosHV", 0.3, 10, 1),
     "bias_wake": ("nmos", 0.3, 10, 1),
+    "bias_wake_tie": ("nmos", 1, 0.13, 1),
 }
 FILTER_CAP = (52, 20)
 WAKE_CAP = (12, 12)
@@ -23,7 +24,6 @@ PASSIVES = {
     "bias_reference_cap": ("cmim", {"w": f"{REFERENCE_CAP[0]}u", "l": f"{REFERENCE_CAP[1]}u"}),
     "bias_filter_cap": ("cmim", {"w": f"{FILTER_CAP[0]}u", "l": f"{FILTER_CAP[1]}u"}),
     "bias_wake_cap": ("cmim", {"w": f"{WAKE_CAP[0]}u", "l": f"{WAKE_CAP[1]}u"}),
-    "bias_wake_diode": ("dantenna", {"w": "0.78u", "l": "0.78u"}),
 }
 
 # MIRROR ORDER
@@ -236,15 +236,23 @@ def draw(labels=True):
     block.riser("PD", ports["PD"], [nswitch.gate("PD"), pswitch.gate("PD"), (top, 2)])
     block.riser("VDD", ports["VDD"], [pswitch.rail(), (vdd_link_y, 2), (top, 2)])
 
-    # ANTENNA DIODE
+    # ANTENNA TIE
     # WAKE's only diffusion is the small drain of the wake discharge, and the wake capacitor's top plate
-    # would charge the gate of the short switch far past the kit's antenna ratio. A diode under the
-    # switch row's WAKE gate track takes the charge. Its Metal1 reaches 0.05 um past the contacts (M1.c1).
+    # would charge the gate of the short switch far past the kit's antenna ratio. An NMOS held off, with
+    # both diffusions on WAKE, gives the line 0.68 um2 of diode and passes no channel current. It sits
+    # under the switch row's WAKE gate track, with its gate on the mirror row's VSS rail, which runs to it from the VSS riser. The kit's
+    # dantenna did the same in the layout, but its model stalled the slow corner's transient.
     wake_track_y = nswitch.gate("WAKE")[0]
-    diode_x, diode_y = nswitch.start + 0.53, wake_track_y - 1.76
-    block.place("bias_wake_diode", diode_x, diode_y)
-    block.rect(kit.METAL1, diode_x + 0.09, diode_y + 0.09, diode_x + 0.69, wake_track_y + 0.19)
-    block.via(diode_x + 0.39, wake_track_y, 1, 2)
+    tie_x, tie_y = nswitch.start + 0.43, wake_track_y - 1.96
+    block.place("bias_wake_tie", tie_x, tie_y)
+    for strip in (0.07, 0.58):
+        block.rect(kit.METAL1, tie_x + strip, tie_y, tie_x + strip + 0.16, wake_track_y)
+    block.rect(kit.METAL1, tie_x + 0.07, wake_track_y - 0.56, tie_x + 0.74, wake_track_y + 0.19)
+    block.via(tie_x + 0.405, wake_track_y, 1, 2)
+    gate_x, gate_y = tie_x + 0.405, row.rail()[0]
+    block.rect(kit.GATPOLY, gate_x - 0.065, gate_y, gate_x + 0.065, tie_y - 0.18)
+    kit.poly_contact(block.cell, gate_x, gate_y)
+    block.rect(kit.METAL1, vss_x, gate_y - 0.155, gate_x, gate_y + 0.155)
 
     # PORTS
     for net, x in ports.items():
