@@ -133,7 +133,13 @@ def antenna(path, name):
     script = Path(os.environ["PDK_ROOT"]) / KIT_DRC
     if not script.is_file():
         sys.exit(f"rules: no kit runset {script}")
-    folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="antenna-")) / "antenna"
+    if not os.environ.get("SIGNOFF_DIR"):
+        with tempfile.TemporaryDirectory(prefix="antenna-") as scratch:
+            return antenna_in(script, path, name, Path(scratch))
+    return antenna_in(script, path, name, Path(os.environ["SIGNOFF_DIR"]) / "antenna")
+
+
+def antenna_in(script, path, name, folder):
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("*.lyrdb"):
         old.unlink()

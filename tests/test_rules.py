@@ -172,3 +172,26 @@ def test_missing_netlist_fails(tmp_path):
     assert code != 0
     assert figures == {}
     assert "absent.spice" in stderr
+
+
+# ANTENNAS
+
+@pytest.mark.parametrize("case, violations", [
+    (rule_layouts.antenna_plate, True),
+    (rule_layouts.antenna_plate_with_diffusion, False),
+])
+def test_antenna(tmp_path, case, violations):
+    path = tmp_path / f"{case.__name__}.gds"
+    case(path)
+    code, figures, error = run(path, "top", "--antenna")
+    assert code == 0, error
+    assert (figures["antenna_violations"] > 0) == violations
+
+
+def test_antenna_without_the_kit(tmp_path, monkeypatch):
+    path = tmp_path / "plate.gds"
+    rule_layouts.antenna_plate(path)
+    monkeypatch.delenv("PDK_ROOT")
+    code, _, error = run(path, "top", "--antenna")
+    assert code != 0
+    assert "PDK_ROOT is not set" in error

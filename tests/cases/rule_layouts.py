@@ -272,3 +272,33 @@ def labelled(path):
     cell.add(gdstk.Label("IN", (0.5, 0.1), layer=8, texttype=25))
     cell.add(gdstk.Label("out", (0.5, 1.1), layer=8, texttype=25))
     write(path, cell)
+
+
+# ANTENNAS
+# one 0.3 x 0.13 um gate whose poly reaches a 20 um Metal1 plate through one contact
+
+GATPOLY = (5, 0)
+CONT = (6, 0)
+
+
+def antenna_gate(cell):
+    box(cell, ACTIV, 0, 0, 0.9, 0.3)
+    box(cell, GATPOLY, 0.385, -0.18, 0.515, 1.2)
+    box(cell, GATPOLY, 0.3, 0.9, 0.6, 1.2)
+    box(cell, CONT, 0.37, 0.97, 0.53, 1.13)
+    box(cell, METAL1, 0.3, 0.9, 20.3, 20.9)
+
+
+def antenna_plate(path):
+    cell = gdstk.Cell("top")
+    antenna_gate(cell)
+    write(path, cell)
+
+
+def antenna_plate_with_diffusion(path):
+    """The same gate, with 1 um2 of contacted N+ on the plate."""
+    cell = gdstk.Cell("top")
+    antenna_gate(cell)
+    box(cell, ACTIV, 5, 5, 6, 6)
+    box(cell, CONT, 5.42, 5.42, 5.58, 5.58)
+    write(path, cell)
