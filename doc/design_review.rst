@@ -284,3 +284,83 @@ The review of the supply repair (Q1 to Q8) found that a supply step shortly befo
      - high
      - The well has no resistor. A 0.3 x 5 um PMOS driven from CK ties it to VDD in track and in through mode, and it floats on 1 pF through the hold, so a kick leaves no charge behind. The mismatch is 0.2, 15.0 and 1.7 % at typical, slow and fast (sign-off run of d803393, extracted). The cuts that failed on the way are in doc/failures.md.
      - exthold bench (row hold_agreement), supply_step bench
+
+The drawn macro
+---------------
+
+The macro's assembly (layout/nonslew.py of 6d7f358, with its GDS, its abstract and signoff's flat capacitance extraction of the whole) had one reviewer, who had only the specification, the plan and the assembly, and who worked three cases through it with scripts on the extracted netlist, the GDS and the kit's own files, with no ngspice run. The three cases found no fault, and the reviewer's other findings changed the assembly before its wiring was final (M4 to M9). The reviewer's figures are read from that extraction, which carries no wire resistance, or computed from the GDS with the kit's typical sheet resistances. Row P5 of the review of the supply repair belongs here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P5
+     - nonslew_ip has thirteen ports, VDDT among them, and a macro of twelve pins drawn as nonslew_ip would join VDDT to VDD, which LVS against nonslew_ip would see as two ports merged.
+     - high
+     - The macro is the top cell nonslew, which joins VDDT to VDD in its schematic (blocks/nonslew.sp) and in its layout, where the core's VDDT port drops onto the VDD rail. signoff/ip.toml lists nonslew alone, with its twelve pins on the edge.
+     - LVS and lef checks of signoff/ip.toml
+   * - M1
+     - The controller's switching coupled into HOLD and the buffer's input during the ADC window. In the extraction, the CLK tree, the flops, the count and the drivers have no capacitance to HOLD, VOUT or FB. The count and the CK synchroniser reach the bias's gate line (57 aF) and IREF (60 aF), 48 and 26 uV on those lines and under 1 uV at VOUT. CK, which moves only at the hold and track edges, has 46 aF to HOLD (a 15 uV pedestal). CLK stays inside the controller, at least 40 um from HOLD and IB2.
+     - none
+     - None needed.
+     - the reviewer's reading of the extraction; the function row of signoff/ip.toml, which holds CLK still; the clocked function bench on the extracted macro (`make clocked`, outside CI), whose worst errors of 0.4705 mV at typical and 0.6797 mV at fast differ from the unclocked bench's by under 1 uV (runs of cff544c, extracted macro), and whose slow run stalls at a CLK edge (doc/failures.md)
+   * - M2
+     - A supply drop along the rails at the WTA's peak current. From the pins to the buffer the path has 20.6 Ohm on VDD and 28.5 Ohm on VSS, so the boosted tail and pull-up of about 2.5 and 18 uA drop 0.39 to 0.71 mV on VDD and 0.58 to 1.15 mV on VSS, and move the hold capacitor's plate by 0.15 to 0.25 mV while the boost lasts, which ends before the ADC samples. The controller's current shares only the pin stubs (16 to 57 mOhm), and one CLK edge's 0.6 pC gives spikes of 0.05 to 0.69 mV for about 0.1 ns.
+     - low
+     - None for the drop. The controller keeps supply straps of its own, joined to the core's only above the pins.
+     - the reviewer's calculation only, because the extraction carries no wire resistance and no bench sees the drop
+   * - M3
+     - Every supply tap of the assembly hung on one via cut, so one open cut would float a block's rail or the hold capacitor's plate.
+     - medium
+     - Every tap that the macro draws has a 0.38 um riser and two Via3 cuts, and each of the core's straps two TopVia1 cuts. The taps inside the core keep one cut each.
+     - layout/nonslew.py; DRC and LVS of signoff/ip.toml. The core's own taps are open.
+   * - M4
+     - The hold capacitor's plate shares about 5.3 Ohm of rail with the switch's gate discharge at the sampling instant, by hand up to about 0.3 mV, mostly a constant pedestal.
+     - medium
+     - Not fixed: the plate's return runs inside the core. A return of its own to the VSS pin would need a core layout change.
+     - open; not simulated, because the extraction carries no wire resistance
+   * - M5
+     - The kit cells from two sources. The GDS holds exactly one cell of each of 23 kit cell names, equal on every layer to the kit's library, and the flow platform's copy of the library is byte-identical to the kit's. A difference would give LVS errors on every instance, or pass unseen if it were metal only.
+     - none
+     - The assembly script now compares every kit cell that it writes with the kit's library, layer by layer, and stops on any difference.
+     - layout/nonslew.py, run by `make gds`
+   * - M6
+     - The abstract had ORIGIN 2 63.4 with FOREIGN 0 0, so a reader placing it put the GDS 2 um left of and 63.4 um below the abstract.
+     - high
+     - The macro's lower-left corner now lies on the origin, and the abstract has ORIGIN and FOREIGN at 0 0.
+     - lef check of signoff/ip.toml (size and pins). The reviewer's placement check was not repeated on the moved GDS.
+   * - M7
+     - The abstract obstructed only the drawn metal, which left 97% of Metal3 and Metal4 and all but 1% of TopMetal2 open to the chip's routing, HOLD included. A 2 um TopMetal2 wire across the hold capacitor adds about 1.3 fF, 0.44 mV for a 1.32 V edge.
+     - medium
+     - layout/lef.py --cover obstructs every metal over the whole outline, except the pins and 0.3 um round them.
+     - lef check of signoff/ip.toml; tests/test_lef.py (test_covered_abstract)
+   * - M8
+     - The kit's antenna runset, which the sign-off's DRC does not run, found the gate of the bias's short switch over the Ant.b ratio: its WAKE line carries the wake capacitor's top plate, and its only diffusion, one small drain, is under the runset's 0.16 um2 of diode. The ratio was 204 at Metal3 and 3418 at TopMetal1 against 200. The reviewer named the line RUN, but the gate at that place is on WAKE.
+     - medium
+     - An NMOS of 1 x 0.13 um held off, with its gate on VSS and both diffusions on WAKE, gives the line 0.68 um2 of diode and passes no channel current. A kit dantenna did the same in the layout, and was replaced so that the line's junctions are those of the MOS model (doc/failures.md). layout/rules.py runs the kit's antenna runset, and every drawn block and the macro have a row antenna_ratio of 0. A planted fault leaves the tie out of the layout and the schematic alike.
+     - row antenna_ratio of signoff/core.toml, bias.toml, testmux.toml and ip.toml; fault wake_tie_left_out in signoff/bias.toml
+   * - M9
+     - The abstract gives no antenna gate areas, and the controller's inputs carry only 0.18 to 0.21 um2 of gate, so about 200 um of chip wire on one of them would break Ant.b. PD has 2.2 um2.
+     - low
+     - Not fixed. The datasheet states the gate areas, and the chip must keep those wires short or add a diode.
+     - open
+   * - M10
+     - The controller's well lies 1.64 um from the bias's substrate ties with no guard ring, and the extraction carries no substrate coupling.
+     - low
+     - Not fixed.
+     - open
+   * - M11
+     - The macro's own cells had generic names (hold_cap, buf_cc, the flow's VIA cells) that could collide with other blocks in the chip's GDS.
+     - low
+     - Every cell of the macro but the kit's cells carries the prefix nonslew\_.
+     - layout/nonslew.py
+   * - M12
+     - Inside the core, PD runs 16.9 um beside HOLD's Metal3 at 0.36 um (1.84 fF, 0.45 mV per volt of disturbance on PD), and VOUT runs 51.8 um beside HOLD on Metal2 (13.6 fF with FB's crossing, a 0.33% positive feedback that the extracted benches include). The script's comment said that IB2 ran over the Metal4 rails, where it runs under them.
+     - low
+     - The comment is corrected. PD is a static pin, so the coupling is left as drawn.
+     - open for PD

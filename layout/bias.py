@@ -239,9 +239,9 @@ def draw(labels=True):
     # ANTENNA TIE
     # WAKE's only diffusion is the small drain of the wake discharge, and the wake capacitor's top plate
     # would charge the gate of the short switch far past the kit's antenna ratio. An NMOS held off, with
-    # both diffusions on WAKE, gives the line 0.68 um2 of diode and passes no channel current. It sits
-    # under the switch row's WAKE gate track, with its gate on the mirror row's VSS rail, which runs to it from the VSS riser. The kit's
-    # dantenna did the same in the layout, but its model stalled the slow corner's transient.
+    # both diffusions on WAKE, gives the line 0.68 um2 of junction that the MOS model already describes,
+    # and passes no channel current. It sits under the switch row's WAKE gate track, with its gate on
+    # the mirror row's VSS rail, which runs to it from the VSS riser.
     wake_track_y = nswitch.gate("WAKE")[0]
     tie_x, tie_y = nswitch.start + 0.43, wake_track_y - 1.96
     block.place("bias_wake_tie", tie_x, tie_y)

@@ -16,7 +16,7 @@ Every transistor figure on this page simulates every analog block from its extra
 | nonslew_core | switch, hold capacitor and buffer, with GUARD on VOUT, drawn and extracted |
 | nonslew_ctrl | test-mode controller, simulated as RTL through d_cosim with its pin bridges, or at transistor level from the flow's routed cells |
 | nonslew_ip | core, bias, test mux, nonslew_ctrl and the kit buffers on its outputs |
-| nonslew | nonslew_ip with VDDT joined to VDD |
+| nonslew | nonslew_ip with VDDT joined to VDD, drawn as one macro |
 
 ## Pins
 
@@ -170,6 +170,33 @@ The parameters come from the modelfit bench in the sign-off run of d803393 (ever
 ## Controller
 
 nonslew_ctrl goes through the kit's stock OpenROAD flow (`make flow`, flow/run.py) from the RTL, with CLK at 1 MHz and TRACK as the switch clock through the latch. Timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, it routes with no violation. The setup slack (298.7 ns at slow) is the 400 ns budget of the TRACK-gate latch input less its path, and the hold slack (0.100 ns at fast, 0.387 ns at slow) is the flow's repair margin. The analog benches run the RTL through d_cosim, not the routed netlist.
+
+## Macro
+
+The IP is delivered as one hard macro, the top cell nonslew in build/gds/nonslew.gds, with its abstract, MACRO nonslew of CLASS BLOCK, in build/lef/nonslew.lef. Both are written by `make gds`, which also runs the controller's flow when its inputs have changed. The macro measures 206.56 x 143.08 um (29,555 um2), with its lower-left corner on the origin. 17% of it lies under no block's outline and no drawn wire. The abstract obstructs every metal from Metal1 to TopMetal2 over the whole outline, except the pins and 0.3 um round them, so the chip routes round the macro.
+
+The core lies along the top. Below it a channel of Metal2 tracks, crossed by Metal3 risers, carries the control lines, the bias lines, VOUT, IMON, PD and IREF. Below the channel the routed controller (a 57 x 46.4 um die) sits under the switch with its five kit drivers in a row above it, the bias stands under the buffer's bias inputs so that IB2 rises straight into the core, and the test mux stands beside the bias. VDD and VSS reach the core's Metal4 rails through two TopMetal1 straps at the left edge. The controller's own straps meet them only just above the pins, on TopMetal2, so the controller's switching current shares no rail with the core.
+
+| pin | edge | layer | position (um) | gate area (um2) |
+|---|---|---|---|---|
+| VSS | bottom | TopMetal1 | x 0 to 2.2 | |
+| VDD | bottom | TopMetal1 | x 3.84 to 6.04 | |
+| RST_N | bottom | Metal2 | x 9.68 | 0.18 |
+| CLK | bottom | Metal2 | x 13.52 | 0.21 |
+| TRACK | bottom | Metal2 | x 23.12 | 0.21 |
+| TM0 | bottom | Metal2 | x 28.88 | 0.18 |
+| TM1 | bottom | Metal2 | x 30.80 | 0.18 |
+| IREF | bottom | Metal3 | x 145.04 | 2.25 |
+| PD | bottom | Metal3 | x 146.44 | 2.20 |
+| ATB | bottom | Metal4 | x 153.42 | |
+| VOUT | bottom | Metal4 | x 155.20 | 23.45 |
+| VIN | left | Metal3 | y 76.33 | |
+
+Positions are pin centres from the lower-left corner (the supply pins give their span), and each signal pin is 0.2 um wide and 0.5 um deep. The gate areas are those of the gates that each pin reaches in the macro's extraction. The controller's inputs carry so little gate that about 200 um of chip wire on one of them would break the kit's antenna ratio, so the chip must keep those wires short or add a diode. The pins' positions follow the controller's pin placement in the flow, which `make gds` reproduces from the same inputs.
+
+The macro signs off as a whole in signoff/ip.toml: the kit's KLayout DRC deck, LVS of the flattened layout against the top level with the controller at transistor level, the abstract's check, and the function bench on the extracted macro at the three corners. The project's own measurements of LU.b, the wide-line spaces and the kit's antenna runset run on it as on every block.
+
+![The macro as drawn](plots/ip_layout.png)
 
 ## Layout
 

@@ -173,4 +173,4 @@ These were met while drawing the core's cells with the kit's PCells, each found 
 - **FB left open.** The first LVS of the macro found three PMOS gates (the pair's FB side) on a net of their own, because the core keeps FB as a port and the macro had not joined it to VOUT. FB now meets VOUT on Metal4 over the channel between the hold capacitor and the buffer, crossing the hold node's Metal2 once.
 - **Off-grid vias on the drivers' outputs.** The first DRC of the macro failed the 5 nm grid at the Via1 over each driver's output pin, which sat at the pin's centre. The via moved by 2.5 nm.
 - **A time step that collapsed.** The function bench on the extracted macro stopped at 2.4 us at typical with a 1e-19 s step, while the buffer was still starting up, and a finer output step let it pass the same instant. The flat netlist holds about 180 pieces of floating metal and well, most of them in the flow's fill cells, which extraction ties down through 1e15 Ohm only. A 1e12 Ohm shunt on every node (the macro's configuration only) ran all three corners to the end. It draws 0.5 pA from the hold node at 0.5 V, about 1.5 uV over the 12 us hold.
-- **The kit's antenna diode stalled a transient.** The first protection of the bias's WAKE line was a 0.78 um square dantenna. With it, the clocked function bench on the extracted macro stopped at slow 34.5 us into the run, at a CLK edge, with a 1e-19 s step and the diode's area element named as the trouble (run of cff544c, extracted macro). The diode's model has a series resistance of 2.19e5 Ohm at unit area and a 0.7 us transit time. WAKE now gets its diffusion from an NMOS held off with both diffusions on the line, whose junctions the MOS model gives.
+- **A clocked transient that stalls at slow.** The clocked function bench on the extracted macro (`make clocked`, outside CI) stopped at slow with a 1e-19 s step at a CLK edge: at 34.5 us with the kit's dantenna on the bias's WAKE line, naming the diode's area element (run of cff544c, extracted macro), and at 31.5 us with the NMOS tie that replaced it, naming VDD (run of eea0105). The same bench ran to the end at typical and fast, and the unclocked function bench runs at every corner. The stall is not resolved. The tie stays, because its junctions are those of the MOS model, which every bench already exercises, while the dantenna's model has a series resistance of 2.19e5 Ohm at unit area and a 0.7 us transit time.
