@@ -1,6 +1,6 @@
 # nonslew
 
-nonslew is a 50 kS/s track-and-hold IP in IHP SG13G2, the shared front end of the 10-bit SAR ADC of a 16-channel biopotential acquisition chip. It settles a full-scale channel-to-channel step to 0.1% within 6 us on under 4 uW. A bootstrapped NMOS T-switch samples VIN onto a 4 pF MIM hold capacitor, and a weak-inversion two-stage Miller buffer drives the held voltage into the ADC. A winner-take-all (WTA) sensor raises the buffer's tail and second-stage currents only while its two inputs are far apart, so the buffer slews hard on a channel change and idles at a few hundred nanoamps in its input stage. A current-mode bias block with power-down, a transmission-gate test mux and a SystemVerilog test-mode controller, run in ngspice through d_cosim, complete the IP.
+nonslew is a 50 kS/s track-and-hold IP in IHP SG13G2, the shared front end of the 10-bit SAR ADC of a 16-channel biopotential acquisition chip. It settles a full-scale channel-to-channel step to 0.1% within 6 us on under 4 uW. A bootstrapped NMOS T-switch samples VIN onto a 4 pF MIM hold capacitor, and a weak-inversion two-stage Miller buffer drives the held voltage into the ADC. A winner-take-all (WTA) sensor raises the buffer's tail and second-stage currents only while its two inputs are far apart, so the buffer slews hard on a channel change and idles at a few hundred nanoamps in its input stage. A current-mode bias block with power-down, a transmission-gate test mux and a SystemVerilog test-mode controller complete the IP. The controller runs in ngspice through d_cosim in the block benches and goes through the kit's OpenROAD flow to routed cells, which the IP's macro places with the drawn blocks.
 
 ```
            +------------------------ nonslew_core ------------------------+
