@@ -288,7 +288,7 @@ The review of the supply repair (Q1 to Q8) found that a supply step shortly befo
 The drawn macro
 ---------------
 
-The macro's assembly (layout/nonslew.py of 6d7f358, with its GDS, its abstract and signoff's flat capacitance extraction of the whole) had one reviewer, who had only the specification, the plan and the assembly, and who worked three cases through it with scripts on the extracted netlist, the GDS and the kit's own files, with no ngspice run. The three cases found no fault, and the reviewer's other findings changed the assembly before its wiring was final (M4 to M9). The reviewer's figures are read from that extraction, which carries no wire resistance, or computed from the GDS with the kit's typical sheet resistances. Row P5 of the review of the supply repair belongs here.
+The macro's assembly (layout/nonslew.py of 6d7f358, with its GDS, its abstract and signoff's flat capacitance extraction of the whole) had one reviewer, who had only the specification, the plan and the assembly, and who worked three cases through it with scripts on the extracted netlist, the GDS and the kit's own files, with no ngspice run. The three cases (M1, M2 and M5) found no fault that a row would see. The other findings changed the assembly before its wiring was final (M3, M6 to M8, M11 and M12), and M4, M9, M10 and the PD coupling of M12 stay open. The reviewer's figures are read from that extraction, which carries no wire resistance, or computed from the GDS with the kit's typical sheet resistances. Row P5 of the review of the supply repair belongs here.
 
 .. list-table::
    :header-rows: 1
@@ -308,7 +308,7 @@ The macro's assembly (layout/nonslew.py of 6d7f358, with its GDS, its abstract a
      - The controller's switching coupled into HOLD and the buffer's input during the ADC window. In the extraction, the CLK tree, the flops, the count and the drivers have no capacitance to HOLD, VOUT or FB. The count and the CK synchroniser reach the bias's gate line (57 aF) and IREF (60 aF), 48 and 26 uV on those lines and under 1 uV at VOUT. CK, which moves only at the hold and track edges, has 46 aF to HOLD (a 15 uV pedestal). CLK stays inside the controller, at least 40 um from HOLD and IB2.
      - none
      - None needed.
-     - the reviewer's reading of the extraction; the function row of signoff/ip.toml, which holds CLK still; the clocked function bench on the extracted macro (`make clocked`, outside CI), whose worst errors of 0.4705 mV at typical and 0.6797 mV at fast differ from the unclocked bench's by under 1 uV (runs of cff544c, extracted macro), and whose slow run stalls at a CLK edge (doc/failures.md)
+     - the reviewer's reading of the extraction; the function row of signoff/ip.toml, which holds CLK still; the clocked function bench on the extracted macro (`make clocked`, outside CI), whose worst errors are 0.4705 mV at typical and 0.6797 mV at fast (runs of cff544c, extracted macro) against 0.4703 and 0.6797 mV with CLK still (sign-off run of 5705c0d), and whose slow run stalls at a CLK edge (doc/failures.md)
    * - M2
      - A supply drop along the rails at the WTA's peak current. From the pins to the buffer the path has 20.6 Ohm on VDD and 28.5 Ohm on VSS, so the boosted tail and pull-up of about 2.5 and 18 uA drop 0.39 to 0.71 mV on VDD and 0.58 to 1.15 mV on VSS, and move the hold capacitor's plate by 0.15 to 0.25 mV while the boost lasts, which ends before the ADC samples. The controller's current shares only the pin stubs (16 to 57 mOhm), and one CLK edge's 0.6 pC gives spikes of 0.05 to 0.69 mV for about 0.1 ns.
      - low

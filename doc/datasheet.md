@@ -2,7 +2,7 @@
 
 nonslew is a 50 kS/s track-and-hold in IHP SG13G2 for the 10-bit SAR ADC of a 16-channel biopotential chip. A bootstrapped NMOS T-switch samples the channel at VIN onto a 4 pF MIM hold capacitor, and a two-stage Miller buffer in weak inversion drives the held voltage into the ADC's 2 pF sampling capacitor. A winner-take-all (WTA) sensor raises its tail and second-stage currents only while its two inputs are far apart, which lets it recover the ADC's kick of up to 0.4 V within 6 us.
 
-Every transistor figure on this page simulates every analog block from its extracted layout (the core, the bias and the test mux), the kit's cells from the kit's library GDS, and the controller as RTL through d_cosim. Unless a line says otherwise, the figures come from `signoff run` of signoff/nonslew.toml, core.toml, bias.toml and testmux.toml in the .ci/run of commit d803393 on a clean clone (the sign-off run of d803393 below). Figures of the numpy model say so and name their run.
+Every transistor figure on this page simulates every analog block from its extracted layout (the core, the bias and the test mux), the kit's cells from the kit's library GDS, and the controller as RTL through d_cosim, except the macro's figures, which simulate the whole macro extracted with the controller's routed cells. Unless a line says otherwise, the figures come from `signoff run` of signoff/nonslew.toml, core.toml, bias.toml and testmux.toml in the .ci/run of commit d803393 on a clean clone (the sign-off run of d803393 below). Figures of the numpy model say so and name their run. The sign-off run of 5705c0d, after the macro's revision added an antenna tie to the bias and gave the controller a die of its own, printed the same worst figure for every row of signoff/nonslew.toml, to the digits given in the README, except PSRR at 1 kHz (74.8 dB at slow, against 74.9), the offset's spread (-5.15 to 4.30 mV), the supply step (0.384 mV at fast, against 0.385) and the controller's hold slack. The per-corner tables below were not compared figure by figure.
 
 ## Blocks
 
@@ -169,7 +169,9 @@ The parameters come from the modelfit bench in the sign-off run of d803393 (ever
 
 ## Controller
 
-nonslew_ctrl goes through the kit's stock OpenROAD flow (`make flow`, flow/run.py) from the RTL, with CLK at 1 MHz and TRACK as the switch clock through the latch. Timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, it routes with no violation. The setup slack (298.7 ns at slow) is the 400 ns budget of the TRACK-gate latch input less its path, and the hold slack (0.100 ns at fast, 0.387 ns at slow) is the flow's repair margin. The analog benches run the RTL through d_cosim, not the routed netlist.
+nonslew_ctrl goes through the kit's stock OpenROAD flow (`make flow`, flow/run.py) from the RTL, with CLK at 1 MHz and TRACK as the switch clock through the latch. The die is the controller's slot in the macro, 57 x 46.4 um with twelve rows, its inputs on the bottom edge and its outputs on the top edge a cell's width apart, and its power on the cells' Metal1 rails with TopMetal1 straps and no ring. Timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, it routes with no violation. The setup slack (298.7 ns at slow) is the 400 ns budget of the TRACK-gate latch input less its path, and the hold slack (0.102 ns at fast, 0.393 ns at slow) is the flow's repair margin (sign-off run of 5705c0d).
+
+The cell has two views with one port list. blocks/nonslew_ctrl.sp runs the RTL through d_cosim, and every bench of signoff/nonslew.toml includes it. build/spice/nonslew_ctrl.sp is the routed controller at transistor level, written by flow/netlist.py from the flow's final DEF with the kit's cells, its 179 fill cells included, and the macro's sign-off checks it against the layout and simulates it with the macro. Through the routed cells and the kit drivers, the switch gate falls through mid-supply 1.05, 1.71 and 0.72 ns after the TRACK pin at typical, slow and fast on the extracted macro (function bench of signoff/ip.toml, sign-off run of 5705c0d), against 0.50 to 1.00 ns through d_cosim.
 
 ## Macro
 
@@ -192,21 +194,22 @@ The core lies along the top. Below it a channel of Metal2 tracks, crossed by Met
 | VOUT | bottom | Metal4 | x 155.20 | 23.45 |
 | VIN | left | Metal3 | y 76.33 | |
 
-Positions are pin centres from the lower-left corner (the supply pins give their span), and each signal pin is 0.2 um wide and 0.5 um deep. The gate areas are those of the gates that each pin reaches in the macro's extraction. The controller's inputs carry so little gate that about 200 um of chip wire on one of them would break the kit's antenna ratio, so the chip must keep those wires short or add a diode. The pins' positions follow the controller's pin placement in the flow, which `make gds` reproduces from the same inputs.
+Positions are pin centres from the lower-left corner in the GDS of 5705c0d (the supply pins give their span), and each signal pin is 0.2 um wide and 0.5 um deep. The gate areas are those of the gates that each pin reaches in the macro's extraction. The controller's inputs carry so little gate that about 200 um of chip wire on one of them would break the kit's antenna ratio, so the chip must keep those wires short or add a diode. The pins' positions follow the controller's pin placement in the flow, which `make gds` reproduces from the same inputs.
 
-The macro signs off as a whole in signoff/ip.toml: the kit's KLayout DRC deck, LVS of the flattened layout against the top level with the controller at transistor level, the abstract's check, and the function bench on the extracted macro at the three corners. The project's own measurements of LU.b, the wide-line spaces and the kit's antenna runset run on it as on every block.
+The macro signs off as a whole in signoff/ip.toml: the kit's KLayout DRC deck, LVS of the flattened layout against the top level with the controller at transistor level (1411 devices and 12 ports), the abstract's check, and the function bench on the extracted macro at the three corners. The project's own measurements of LU.b, the wide-line spaces and the kit's antenna runset run on it as on every block. The worst held-sample errors on the macro are 0.470, 0.356 and 0.680 mV at typical, slow and fast against 4 mV, within 0.01 mV of the same bench on the separately extracted blocks with the controller in d_cosim (0.463, 0.349 and 0.671 mV), both from the sign-off run of 5705c0d. With the 1 MHz test clock running through the hold (`make clocked`, outside CI), the macro gave 0.4705 mV at typical and 0.6797 mV at fast (runs of cff544c, extracted), and the slow run stalls at a CLK edge with a collapsed time step, which is not resolved (doc/failures.md).
 
 ![The macro as drawn](plots/ip_layout.png)
 
 ## Layout
 
-Every analog block is drawn by its own gdstk script in layout/ from the kit's PCells, and each passes the kit's KLayout DRC deck, LVS by Magic and netgen, and the project's own LU.b and wide-line measurements in its own sign-off (the sign-off run of d803393).
+Every analog block is drawn by its own gdstk script in layout/ from the kit's PCells, and each passes the kit's KLayout DRC deck, LVS by Magic and netgen, and the project's own LU.b, wide-line and antenna measurements in its own sign-off (the sign-off run of 5705c0d). The antenna measurement runs the kit's own antenna runset, which the sign-off's DRC leaves out.
 
 | cell | size (um) | drawn area (um2) | devices and ports matched | wiring (fF) |
 |---|---|---|---|---|
 | nonslew_core | 206.6 x 86.7 | 17,905 | 217 and 17 | 696 |
-| nonslew_bias | 79.7 x 42.3 | 3,366 | 103 and 8 | 305 |
+| nonslew_bias | 79.7 x 42.3 | 3,366 | 104 and 8 | 305 |
 | nonslew_testmux | 12.2 x 12.8 | 156 | 12 and 7 | 16 |
+| nonslew | 206.6 x 143.1 | 29,555 | 1411 and 12 | 1880 |
 
 ![The core as drawn](plots/core_layout.png)
 
@@ -214,7 +217,7 @@ The core's size includes its supply rails. The switch sits at the left, the 4 pF
 
 ![The bias as drawn](plots/bias_layout.png)
 
-The bias keeps its 15 diode units and the four outputs' 7 units each in one row at one orientation, turned so that each 10 um channel runs across the row, interleaved so that every group's centroid falls on the middle place (WDTSDKSDTWDKDKSDWTDWSDKTDKTDWSDTDWKDSKDSTDW, with D the diode and T, S, W, K the IBT, IB2, IBW and IBPK units), with a dummy at each end. The cascodes follow in their own row above, in the same order, and the filter, its feed and the power-down switches sit past the right-hand dummy. The filter capacitor covers the mirror with GATE on its bottom plate, and the 2 pF on IREF lies below the mirror. Every port is on the top edge, the four outputs together in the middle.
+The bias keeps its 15 diode units and the four outputs' 7 units each in one row at one orientation, turned so that each 10 um channel runs across the row, interleaved so that every group's centroid falls on the middle place (WDTSDKSDTWDKDKSDWTDWSDKTDKTDWSDTDWKDSKDSTDW, with D the diode and T, S, W, K the IBT, IB2, IBW and IBPK units), with a dummy at each end. The cascodes follow in their own row above, in the same order, and the filter, its feed and the power-down switches sit past the right-hand dummy. The filter capacitor covers the mirror with GATE on its bottom plate, and the 2 pF on IREF lies below the mirror. An NMOS held off, under the switch row, ties WAKE to 0.68 um2 of diffusion, because the wake capacitor's top plate on that line would otherwise charge the short switch's gate past the kit's antenna ratio. Every port is on the top edge, the four outputs together in the middle.
 
 ![The test mux as drawn](plots/testmux_layout.png)
 
