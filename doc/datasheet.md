@@ -239,4 +239,4 @@ Loop gain at the OUT-FB joint into the ADC load at typical (extracted blocks, `m
 
 VOUT against V(HOLD) plus its final offset after each 0.4 V step of the settle bench, at the three corners (extracted blocks, `make plots`).
 
-Every plot on this page can be renewed by `make plots` through nonslew/plot.py and layout/plot.py from fresh `signoff sim` runs of the benches named in its caption. The committed curves were drawn by the same plot commands from the run folders of the sign-off run of d803393, and the layouts from the GDS of that commit.
+Every plot on this page can be renewed by `make plots` through nonslew/plot.py and layout/plot.py from fresh `signoff sim` runs of the benches named in its caption. The committed curves were drawn by the same plot commands from the run folders of the sign-off run of d803393, and the layouts from the GDS of 5705c0d.
