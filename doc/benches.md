@@ -44,7 +44,7 @@ The noise figure is an estimate: ngspice has no periodic noise analysis and its 
 
 ## The drawn core
 
-signoff/core.toml signs off the core alone. Its stability bench is the same deck as the whole circuit's, which includes the bias, the test mux and the kit's cells itself, so in the core's configuration only the core comes from an extraction. Its rules bench runs layout/rules.py on the core's GDS and prints the count of N+ areas outside a well with any part farther than 20 um from a substrate tie (LU.b) and the count of spaces beside wide lines under the kit's wide-line rules (Metal1 0.22 um beside lines wider than 0.3 um, Metal2 to Metal5 0.24 um beside lines wider than 0.39 um, both over runs above 1 um, 0.6 um where width and run pass 10 um, TopMetal2 5 um). Both counts must be zero.
+signoff/core.toml signs off the core alone. Its stability bench is the same deck as the whole circuit's, which includes the bias, the test mux and the kit's cells itself, so in the core's configuration only the core comes from an extraction. Its rules bench runs layout/rules.py on the core's GDS and prints the count of N+ areas outside a well with any part farther than 20 um from a substrate tie (LU.b) and the count of spaces beside wide lines under the kit's wide-line rules (Metal1 0.22 um beside lines wider than 0.3 um, Metal2 to Metal5 0.24 um beside lines wider than 0.39 um, both over runs above 1 um, 0.6 um where width and run pass 10 um, TopMetal2 5 um). With --antenna it also runs the kit's own antenna runset (run_drc.py with --antenna_only) on the cell and prints the count of its reports, which the sign-off's DRC leaves out. Every count must be zero.
 
 ## The bias and the test mux
 
@@ -56,6 +56,12 @@ The two blocks are drawn as well, and each has a configuration of its own (signo
 | testmux | both gates off through kit buffers from VDD, OUT at 0.5 V, ATB at 0 V, IMON at VDD, operating point at the corner | out_leak_pa (the size of the current out of OUT, which may flow either way), bus_leak_pa (the current into ATB) |
 
 The test mux row reads OUT and not ATB, because on a flat extraction the two gates' leakage cannot be told apart at the bus, and the monitor gate's PMOS with IMON at VDD sets most of the current into ATB.
+
+## The macro
+
+signoff/ip.toml signs off the macro, the top cell nonslew, flattened and extracted as one, with the controller's routed cells at transistor level from build/spice/nonslew_ctrl.sp. Its function row runs the function bench unchanged: the deck includes the d_cosim view of the controller as every deck does, and signoff replaces nonslew with the macro's extraction, so the view goes unused. Probes keep their schematic names, and nonslew/measure.py finds a net of the flat extraction (v(xdut.xip_xcore_hold)) under its schematic path (v(xdut.xip.xcore.hold)). Every node of the macro's runs has 1e12 Ohm to ground, because the flat netlist holds floating pieces of metal and well that stalled the transient. The rules bench runs on the macro's GDS as on each block's.
+
+`make clocked` (outside CI) runs benches/function_clocked.sp, the function bench with the 1 MHz test clock running as on the tester, each TRACK edge 500 ns after a CLK rise, on the extracted macro at the three corners, from a configuration that the Makefile writes into build/clocked and that includes signoff/ip.toml.
 
 ## Crossings
 
