@@ -104,16 +104,13 @@ def controller_cells():
     return cells
 
 
-def top_via(cell, x, y, bottom, top=kit.TOPMETAL1):
-    """A via stack centred on (x, y) from metal bottom (1 to 5) to TopMetal1 or TopMetal2."""
+def top_via(cell, x, y, bottom):
+    """A via stack centred on (x, y) from metal bottom (1 to 5) to TopMetal1."""
     if bottom < 5:
         kit.via(cell, x, y, bottom, 5)
     kit.rect(cell, TOPVIA1, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
     kit.rect(cell, kit.METAL5, x - 0.31, y - 0.31, x + 0.31, y + 0.31)
     kit.rect(cell, kit.TOPMETAL1, x - 0.95, y - 0.95, x + 0.95, y + 0.95)
-    if top == TOPMETAL2:
-        kit.rect(cell, TOPVIA2, x - 0.45, y - 0.45, x + 0.45, y + 0.45)
-        kit.rect(cell, TOPMETAL2, x - 1.0, y - 1.0, x + 1.0, y + 1.0)
 
 
 def cell_via(cell, x, y, top):

@@ -11,7 +11,7 @@ Every transistor figure on this page simulates every analog block from its extra
 | nonslew_switch | bootstrapped T-switch: 2 um outer and 0.5 um inner NMOS at L 0.13 um, 0.3 um guard switch that holds the middle node at VOUT in hold, 0.2 pF cap_cmim boost capacitor, own clock chain, static through-mode path with the gates at VDD |
 | nonslew_hold | one 51.6 um square cap_cmim, 4.0 pF (3.6 pF at cap bcs) |
 | nonslew_buffer | PMOS input pair 20/1 um per side in a well of its own, tied to VDD by a switch on CK in track and floating on a 1 pF cap_cmim through the hold, NMOS mirror load, NMOS second stage of twelve mirror units, 1.5 uA PMOS pull-up of 30 units with a cascode whose gate a MOS capacitor holds to VDD, 1.5 pF cap_cmim Cc with a 31 kOhm rppd Rz, ten 25 nA tail units and one monitor unit on VDDT with a small cascode from OUT, WTA sensor with a dead zone of about 40 mV and limiters from IBPK |
-| nonslew_bias | cascoded NMOS mirror of IREF (15 units against 7 per output), four outputs of 47 to 54 nA, gate line filtered through four thick-oxide devices onto a 1.5 pF cap_cmim, 2 pF cap_cmim on IREF, power-down on the cascode line |
+| nonslew_bias | cascoded NMOS mirror of IREF (15 units against 7 per output), four outputs of 47 to 54 nA, gate line filtered through four thick-oxide devices onto a 1.5 pF cap_cmim, 2 pF cap_cmim on IREF, power-down on the cascode line, an NMOS held off on WAKE for the antenna ratio |
 | nonslew_testmux | two transmission gates onto ATB (three stacked NMOS beside a PMOS each), 10 to 30 kOhm at typical, under 50 pA from OUT when off |
 | nonslew_core | switch, hold capacitor and buffer, with GUARD on VOUT, drawn and extracted |
 | nonslew_ctrl | test-mode controller, simulated as RTL through d_cosim with its pin bridges, or at transistor level from the flow's routed cells |
