@@ -6,8 +6,10 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "flow"))
 import bias  # noqa: E402
 import kit  # noqa: E402
+import netlist  # noqa: E402
 import nonslew_core  # noqa: E402
 import testmux  # noqa: E402
 
@@ -58,35 +60,37 @@ BOUNDARY = (189, 4)
 
 
 def flow_pins(path):
-    """Signal pin centres and TopMetal1 strap boxes of the routed controller, from its DEF."""
-    if not path.is_file():
-        sys.exit(f"nonslew: {path} is missing: run make gds")
-    text = path.read_text()
-    units = re.search(r"UNITS DISTANCE MICRONS (\d+)", text)
-    section = re.search(r"^PINS \d+ ;(.*?)^END PINS", text, re.S | re.M)
-    if not units or not section:
-        sys.exit(f"nonslew: {path} has no UNITS or PINS section")
+    """Signal pin centres and TopMetal1 strap boxes of the routed controller, from its DEF, read
+    by the flow's own DEF reader."""
+    try:
+        pins_section = netlist.read_sections(path)["PINS"]
+    except netlist.NetlistError as error:
+        sys.exit(f"nonslew: {error}")
+    units = re.search(r"UNITS DISTANCE MICRONS (\d+)", path.read_text())
+    if not units:
+        sys.exit(f"nonslew: {path} gives no UNITS DISTANCE MICRONS")
     scale = float(units.group(1))
     pins, straps = {}, {"VDD": [], "VSS": []}
-    for entry in section.group(1).split(";"):
-        name = re.search(r"-\s+(\S+)\s+\+\s+NET", entry)
-        if not name:
-            continue
-        origin = re.search(r"\+\s+(?:PLACED|FIXED)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+N\b", entry)
-        boxes = re.findall(r"\+\s+LAYER\s+(\S+)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)", entry)
-        if not origin or not boxes:
-            sys.exit(f"nonslew: pin {name.group(1)} in {path} has no placement or shape")
-        ox, oy = (int(value) / scale for value in origin.groups())
-        net = name.group(1)
-        if net in straps:
-            for layer, *box in boxes:
-                x0, y0, x1, y1 = (int(value) / scale for value in box)
-                if layer == "TopMetal1" and y1 - y0 > 10:
-                    straps[net].append((ox + x0, oy + y0, ox + x1, oy + y1))
-        elif net in CONTROLLER_PINS:
-            pins[CONTROLLER_PINS[net]] = (ox, oy)
-        else:
-            sys.exit(f"nonslew: {path} has a pin {net} that the macro does not know")
+    for words in pins_section:
+        net = words[1]
+        # each PORT holds its LAYER boxes, relative to its own PLACED or FIXED point
+        for port in " ".join(words).split("+ PORT"):
+            boxes = re.findall(r"\+ LAYER (\S+) \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \)", port)
+            origin = re.search(r"\+ (?:PLACED|FIXED) \( (-?\d+) (-?\d+) \) N\b", port)
+            if not boxes and not origin:
+                continue
+            if not boxes or not origin:
+                sys.exit(f"nonslew: pin {net} in {path} has a port without placement or shape")
+            ox, oy = (int(value) / scale for value in origin.groups())
+            if net in straps:
+                for layer, *box in boxes:
+                    x0, y0, x1, y1 = (int(value) / scale for value in box)
+                    if layer == "TopMetal1" and y1 - y0 > 10:
+                        straps[net].append((ox + x0, oy + y0, ox + x1, oy + y1))
+            elif net in CONTROLLER_PINS:
+                pins[CONTROLLER_PINS[net]] = (ox, oy)
+            else:
+                sys.exit(f"nonslew: {path} has a pin {net} that the macro does not know")
     missing = sorted(set(CONTROLLER_PINS.values()) - set(pins)) + [net for net in straps if not straps[net]]
     if missing:
         sys.exit(f"nonslew: {path} lacks {', '.join(missing)}")
