@@ -342,7 +342,7 @@ The macro's assembly (layout/nonslew.py of 6d7f358, with its GDS, its abstract a
    * - M8
      - The kit's antenna runset, which the sign-off's DRC does not run, found the gate of the bias's short switch over the Ant.b ratio: its WAKE line carries the wake capacitor's top plate, and its only diffusion, one small drain, is under the runset's 0.16 um2 of diode. The ratio was 204 at Metal3 and 3418 at TopMetal1 against 200. The reviewer named the line RUN, but the gate at that place is on WAKE.
      - medium
-     - An NMOS of 1 x 0.13 um held off, with its gate on VSS and both diffusions on WAKE, gives the line 0.68 um2 of diode and passes no channel current. A kit dantenna did the same in the layout, and was replaced so that the line's junctions are those of the MOS model (doc/failures.md). layout/rules.py runs the kit's antenna runset, and every drawn block and the macro have a row antenna_ratio of 0. A planted fault leaves the tie out of the layout and the schematic alike.
+     - An NMOS of 1 x 0.13 um held off, with its gate on VSS and both diffusions on WAKE, gives the line 0.68 um2 of diode and passes no channel current. A kit dantenna did the same in the layout, and was replaced so that the line's junctions are those of the MOS model (doc/failures.md). layout/rules.py runs the kit's antenna runset, and every drawn block and the macro have a row antenna_ratio of 0. A planted fault leaves the tie out of the layout.
      - row antenna_ratio of signoff/core.toml, bias.toml, testmux.toml and ip.toml; fault wake_tie_left_out in signoff/bias.toml
    * - M9
      - The abstract gives no antenna gate areas, and the controller's inputs carry only 0.18 to 0.21 um2 of gate, so about 200 um of chip wire on one of them would break Ant.b. PD has 2.2 um2.

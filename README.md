@@ -90,7 +90,7 @@ The startup figure is the first held sample after power-down is released, sample
 
 The model rows come from the numpy model in nonslew/model.py, whose parameters the model bench fits at the same corner from block simulations of the extracted blocks (a through-mode DC sweep with .noise and the loop gain, the WTA's tail current against its input difference, and seven normal cycles for pedestal, droop, tracking and the ADC's kick each way). The model's SFDR is computed with its noise off, because devices are silent in an ngspice transient, and its noise (the .noise estimate of the buffer plus kT/C) enters only the SNDR. The controller's figures come from the kit's OpenROAD flow (flow/run.py), whose setup slack is the 400 ns budget of the TRACK-gate latch input less its path, and whose hold slack at fast is the flow's 0.1 ns repair margin and 2 ps more.
 
-Seven faults are planted, each a patch applied to a copy: the monitor unit's gate drawn onto the WTA bias line (caught by the monitor row), the hold node drawn to the buffer's FB input (caught by the core's LVS), the switch's boost capacitor drawn at a tenth of its area (caught by the modelfit row at slow), an extended-hold count that ends one CLK period late (caught by the controller testbench's count check), one of the bias's IBT mirror units drawn onto the IB2 output (caught by the bias row), the antenna tie on the bias's WAKE line left out of its layout and schematic alike (caught by the bias's antenna row), and the test mux's two select lines drawn to each other's gate in the macro (caught by the macro's LVS). tests/test_faults.py checks that every patch still applies to the files it changes.
+Seven faults are planted, each a patch applied to a copy: the monitor unit's gate drawn onto the WTA bias line (caught by the monitor row), the hold node drawn to the buffer's FB input (caught by the core's LVS), the switch's boost capacitor drawn at a tenth of its area (caught by the modelfit row at slow), an extended-hold count that ends one CLK period late (caught by the controller testbench's count check), one of the bias's IBT mirror units drawn onto the IB2 output (caught by the bias row), the antenna tie on the bias's WAKE line left out of its layout (caught by the bias's antenna row), and the test mux's two select lines drawn to each other's gate in the macro (caught by the macro's LVS). tests/test_faults.py checks that every patch still applies to the files it changes.
 
 ## Use
 
