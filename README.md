@@ -18,7 +18,7 @@ The datasheet is doc/datasheet.md. The bench conventions are in doc/benches.md, 
 
 ## Results
 
-nonslew is delivered as one drawn macro, the top cell nonslew of build/gds/nonslew.gds, with its LEF abstract build/lef/nonslew.lef, both written by `make gds`. It measures 206.56 x 143.08 um (29,555 um2, against an aim of 30,000 um2), and 17% of it lies under no block and no wire. VIN enters at the left edge, and the other eleven pins lie along the bottom edge: VSS and VDD on TopMetal1 at the left, the controller's inputs TRACK, CLK, RST_N, TM0 and TM1 on Metal2, IREF and PD on Metal3, and ATB and VOUT on Metal4 (the datasheet gives every pin's position). The abstract obstructs every metal over the whole macro except the pins. The macro signs off as a whole in signoff/ip.toml: no violation of the kit's DRC deck, LVS of the flattened layout against the top level with the controller at transistor level (1411 devices and 12 ports match), the abstract's check, no violation of the project's LU.b, wide-line and antenna measurements, and the function bench on the extracted macro, whose worst held-sample errors are 0.470, 0.356 and 0.680 mV at typical, slow and fast against 4 mV.
+nonslew is delivered as one drawn macro, the top cell nonslew of build/gds/nonslew.gds, with its LEF abstract build/lef/nonslew.lef, both written by `make gds`. It measures 206.56 x 143.08 um (29,555 um2, against an aim of 30,000 um2), and 17% of it lies under no block and no wire. VIN enters at the left edge, and the other eleven pins lie along the bottom edge: VSS and VDD on TopMetal1 at the left, the controller's inputs TRACK, CLK, RST_N, TM0 and TM1 on Metal2, IREF and PD on Metal3, and ATB and VOUT on Metal4 (the datasheet gives every pin's position). The abstract obstructs every metal over the whole macro except the pins. The macro signs off as a whole in signoff/ip.toml: no violation of the kit's DRC deck, LVS of the flattened layout against the top level with the controller at transistor level (1411 devices and 12 ports match), the abstract's check, no violation of the project's LU.b, wide-line and antenna measurements, and the function bench on the extracted macro, whose worst held-sample errors are 0.470, 0.356 and 0.680 mV at typical, slow and fast against 4 mV (sign-off run of 5705c0d, extracted macro). The size and the unused share are printed by the assembly script, and the device count by LVS, in the same run.
 
 The rows run on three kinds of extraction:
 

@@ -194,7 +194,7 @@ The core lies along the top. Below it a channel of Metal2 tracks, crossed by Met
 | VOUT | bottom | Metal4 | x 155.20 | 23.45 |
 | VIN | left | Metal3 | y 76.33 | |
 
-Positions are pin centres from the lower-left corner in the GDS of 5705c0d (the supply pins give their span), and each signal pin is 0.2 um wide and 0.5 um deep. The gate areas are those of the gates that each pin reaches in the macro's extraction. The controller's inputs carry so little gate that about 200 um of chip wire on one of them would break the kit's antenna ratio, so the chip must keep those wires short or add a diode. The pins' positions follow the controller's pin placement in the flow, which `make gds` reproduces from the same inputs.
+Positions are pin centres from the lower-left corner in the GDS of 5705c0d (the supply pins give their span), and each signal pin is 0.2 um wide and 0.5 um deep. The gate areas are those of the gates that each pin reaches in the macro's extraction (`signoff extract` of the macro at cff544c, whose pins reach the same gates as 5705c0d's). The controller's inputs carry so little gate that about 200 um of chip wire on one of them would break the kit's antenna ratio, so the chip must keep those wires short or add a diode. The pins' positions follow the controller's pin placement in the flow, which `make gds` reproduces from the same inputs.
 
 The macro signs off as a whole in signoff/ip.toml: the kit's KLayout DRC deck, LVS of the flattened layout against the top level with the controller at transistor level (1411 devices and 12 ports), the abstract's check, and the function bench on the extracted macro at the three corners. The project's own measurements of LU.b, the wide-line spaces and the kit's antenna runset run on it as on every block. The worst held-sample errors on the macro are 0.470, 0.356 and 0.680 mV at typical, slow and fast against 4 mV, within 0.01 mV of the same bench on the separately extracted blocks with the controller in d_cosim (0.463, 0.349 and 0.671 mV), both from the sign-off run of 5705c0d. With the 1 MHz test clock running through the hold (`make clocked`, outside CI), the macro gave 0.4705 mV at typical and 0.6797 mV at fast (runs of cff544c, extracted), and the slow run stalls at a CLK edge with a collapsed time step, which is not resolved (doc/failures.md).
 

@@ -159,6 +159,7 @@ These were met while drawing the core's cells with the kit's PCells, each found 
 - **Three times the CPU time from the test clock.** A running 1 MHz CLK cost about 45 time points per edge through its driver and bridge. The normal-mode benches hold CLK low.
 - **A false 40 dB of through-mode PSRR.** The first AC bench for PSRR against frequency ran the whole top level with the controller. d_cosim gives no levels in an operating point, so the switch and the WTA sat at a wrong DC point and the bench read about 40 dB at 1 kHz. The psrr_sweep deck now sets the TM 11 levels at the inputs of the IP's own kit buffers, as the stability deck does, and reads 82 to 87 dB.
 - **The model fitted a unity-gain frequency of 3.1 MHz at slow** (modelfit bench in the sign-off run of 681cbc6, against 381 kHz from the stability bench). The model's through-mode deck ran with the WTA on, and with the pull-up's switched decoupling in the buffer its operating point at slow settled, after gmin and source stepping had failed, on a state with the pull-up boosted and VOUT 29 mV above HOLD. The deck now holds the WTA off, as the controller does in through mode, and fits 381 kHz. The transient benches at slow never entered that state. The same deck also took the bias and the test mux from their schematics, and now takes every block from signoff's netlist and fails if one is missing.
+- **A planted fault that no longer applied.** The first clean-clone run of the macro's work (06b447e) failed the bias's sign-off with an error, not a miss: a comment edit in layout/bias.py after the antenna fault's patch was written left the patch's context behind. The patch was rewritten, and tests/test_faults.py now checks in pytest that every planted patch still applies.
 - **`$isunknown` in Icarus 13.** It returned true on a fully known vector inside the controller testbench, so every output read as unknown. The testbench uses the reduction-XOR test against `1'bx` instead.
 
 ## Controller flow
