@@ -364,3 +364,8 @@ The macro's assembly (layout/nonslew.py of 6d7f358, with its GDS, its abstract a
      - low
      - The comment is corrected. PD is a static pin, so the coupling is left as drawn.
      - open for PD
+   * - D1
+     - The datasheet gave the d_cosim view's TRACK-to-gate delay for the macro, the test mux's off leakage without ATB at 0 V, and the performance figures without their reference.
+     - low
+     - Each statement now names its condition.
+     - documents only

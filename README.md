@@ -77,7 +77,7 @@ Each drawn block also signs off alone, and the macro as a whole:
 | DRC, the kit's KLayout deck | no violation | no violation | no violation | no violation |
 | LVS, Magic and netgen | 217 devices and 17 ports match | 104 devices and 8 ports match | 12 devices and 7 ports match | 1411 devices and 12 ports match |
 | extracted wiring | 696 fF | 305 fF | 16 fF | 1880 fF |
-| own row | phase margin, WTA quiescent: 80.7 deg worst against at least 50 | outputs against 50 nA with the bench reference and a bare 100 nA: 7.8% worst against at most 10% | current out of OUT with both gates off: 42.0 pA worst against at most 50 pA | function on the extracted macro: 0.680 mV worst against at most 4 |
+| own row | phase margin, WTA quiescent: 80.7 deg worst against at least 50 | outputs against 50 nA with the bench reference and a bare 100 nA: 7.8% worst against at most 10% | current out of OUT with both gates off, ATB at 0 V: 42.0 pA worst against at most 50 pA | function on the extracted macro: 0.680 mV worst against at most 4 |
 | LU.b, wide-line spaces and the kit's antenna runset, own measurement | 0, 0 and 0 | 0, 0 and 0 | 0, 0 and 0 | 0, 0 and 0 |
 | drawn area | 17,905 um2 | 3,366 um2 | 156 um2 | 29,555 um2 |
 | planted faults | hold node drawn to FB, caught by LVS | one IBT unit drawn onto IB2, caught by the bias row; the antenna tie on WAKE left out, caught by the antenna row | none | the mux's two selects drawn to each other's gate, caught by LVS |

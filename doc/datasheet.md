@@ -12,7 +12,7 @@ Every transistor figure on this page simulates every analog block from its extra
 | nonslew_hold | one 51.6 um square cap_cmim, 4.0 pF (3.6 pF at cap bcs) |
 | nonslew_buffer | PMOS input pair 20/1 um per side in a well of its own, tied to VDD by a switch on CK in track and floating on a 1 pF cap_cmim through the hold, NMOS mirror load, NMOS second stage of twelve mirror units, 1.5 uA PMOS pull-up of 30 units with a cascode whose gate a MOS capacitor holds to VDD, 1.5 pF cap_cmim Cc with a 31 kOhm rppd Rz, ten 25 nA tail units and one monitor unit on VDDT with a small cascode from OUT, WTA sensor with a dead zone of about 40 mV and limiters from IBPK |
 | nonslew_bias | cascoded NMOS mirror of IREF (15 units against 7 per output), four outputs of 47 to 54 nA, gate line filtered through four thick-oxide devices onto a 1.5 pF cap_cmim, 2 pF cap_cmim on IREF, power-down on the cascode line, an NMOS held off on WAKE for the antenna ratio |
-| nonslew_testmux | two transmission gates onto ATB (three stacked NMOS beside a PMOS each), 10 to 30 kOhm at typical, under 50 pA from OUT when off |
+| nonslew_testmux | two transmission gates onto ATB (three stacked NMOS beside a PMOS each), 10 to 30 kOhm at typical, under 50 pA from OUT when off with ATB at 0 V (with ATB at VDD it exceeds 50 pA at fast) |
 | nonslew_core | switch, hold capacitor and buffer, with GUARD on VOUT, drawn and extracted |
 | nonslew_ctrl | test-mode controller, simulated as RTL through d_cosim with its pin bridges, or at transistor level from the flow's routed cells |
 | nonslew_ip | core, bias, test mux, nonslew_ctrl and the kit buffers on its outputs |
@@ -35,7 +35,7 @@ Every transistor figure on this page simulates every analog block from its extra
 
 ## Timing
 
-The multiplexer must advance no earlier than 100 ns after the hold edge, and the ADC's acquisition window runs from 100 ns to 6 us after it. The switch gate falls through mid-supply 0.50 to 1.00 ns after the TRACK pin does (over the corners), through the controller, its kit buffer and the switch's own clock chain. TRACK reaches the switch through gates only, so the sampling instant does not depend on CLK.
+The multiplexer must advance no earlier than 100 ns after the hold edge, and the ADC's acquisition window runs from 100 ns to 6 us after it. The switch gate falls through mid-supply 0.72 to 1.71 ns after the TRACK pin does on the extracted macro (over the corners, sign-off run of 5705c0d), through the controller's routed cells, its kit buffer and the switch's own clock chain. The Controller section gives each corner, and the Performance table's row is the d_cosim view's shorter delay. TRACK reaches the switch through gates only, so the sampling instant does not depend on CLK.
 
 A channel that steps exactly at the hold edge, against the rule above, still gives a held sample within about 1.2 mV (aperture bench). The source behind the 20 kOhm steps with the TRACK pin's driver input, 35 to 133 ps ahead of the pin's edge, so the case is slightly pessimistic. The error is the held VOUT at the end of the ADC window against the channel held before the step, and its part caused by stepping at the edge is found against the same step 100 ns after the edge.
 
@@ -62,7 +62,7 @@ While RST_N is low the switch clock follows the mode. In modes 00 and 01 it is T
 
 ## Performance
 
-The specification's rows, with the worst figure over the corners and samples, are in the results table of the README. The figures below come from the same run (the sign-off run of d803393, every analog block extracted).
+The specification's rows, with the worst figure over the corners and samples, are in the results table of the README. The figures below come from the same run (the sign-off run of d803393, every analog block extracted), with the bench reference (100 nA with 100 MOhm across it, see the bias section); a bare 100 nA settles more slowly at fast.
 
 | figure | typical | slow | fast |
 |---|---|---|---|
@@ -84,7 +84,7 @@ The specification's rows, with the worst figure over the corners and samples, ar
 | PSRR at 1 kHz in through mode, AC (dB) | 89.0 | 87.3 | 86.2 |
 | held samples under a 20 mV square wave at 1.1 MHz on VDD, worst change (mV) | 0.29 | 0.29 | 0.28 |
 | held samples after a 20 mV step of VDD 20 ns to 2 us ahead, worst change (mV) | 0.35 | 0.33 | 0.38 |
-| TRACK pin to the switch gate, both at mid-supply, worst of eight edges (ns) | 0.67 | 1.00 | 0.50 |
+| TRACK pin to the switch gate through the d_cosim controller, both at mid-supply, worst of eight edges (ns) | 0.67 | 1.00 | 0.50 |
 
 The droop (0.024 mV over 12 us) is simulated at fast only and noise (151 uV, of which the buffer's .noise estimate is 148 uV and kT/C 32 uV) at typical only, as the specification sets them. The buffer's estimate was 130 uV before the supply revision, and what raised it was not traced. The specification bounds power at typical only. At the fast corner (1.32 V, 70 C) it is 3.96 uW, within the project's stretch target of 4 uW there.
 
